@@ -1,0 +1,31 @@
+# ridgeband_lna: build from source and run the project's own tests.
+#   make            netlists (xschem) and the co-simulation library of the calibration logic
+#   make test       the measurement and co-simulation tests (pytest)
+#   make demo       the main job: the wake bench at the typical corner, through signoff
+ROOT := $(CURDIR)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := lna_stage1 lna_stage bias_dac1 bias_dac replica1 replica strongarm vcas_bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists test demo clean
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# xschem writes each leaf cell as a real .subckt (top_is_subckt); its undo buffer in memory so that
+# several runs may start together.
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* in $@"; exit 1; }
+
+include cosim/cosim.mk
+
+test: all
+	python3 -m pytest -q tests
+
+demo: all
+	signoff sim signoff/ridgeband_lna.toml wake --corner tt
+
+clean:
+	rm -rf build

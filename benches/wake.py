@@ -1,0 +1,312 @@
+"""wake and cal benches: the whole ridgeband_lna in transient, the calibration logic co-simulated (d_cosim, Verilator).
+
+    python3 benches/wake.py wake   cold enable, done, hold; disable; an enable cut short mid-search; a warm
+                                   re-enable, done, hold; a 140 GHz tone; then a .sp at the final codes.
+    python3 benches/wake.py cal    one cold enable, done and a short hold (the seeded calibration run).
+
+Run by signoff as a command bench: it reads $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the
+cells), works in $SIGNOFF_DIR, and exits non-zero when a simulation fails. Figures, printed as "name = number":
+  wake: t_done_ns settle_err_pct gain_tran_db gain_delta_db enables_ok lv_vmax_v power_mw
+  cal:  i_err_pct
+Stage current: the summed collector current of the stage's common-emitter transistors (Q1), probed on each device.
+Target: N * I_REF (N = 4, 5, 5; R_ref = R_sense), with I_REF the current that the bench draws from the pin.
+The noise of this clocked circuit is not simulated here (ngspice devices are silent in transient).
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ridgeband import raw, rf, transient  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+N_CORE = (4, 5, 5)           # core instances per side / replica pair: stage current = N * I_REF
+I_REF = 2e-3                 # A, reference current sunk from each IREFk pin
+R_REF_SHUNT = 100e3          # Ohm, the reference source's own impedance
+F_TONE = 140e9
+TONE_VS = 2e-3               # V, open-circuit amplitude of the 50-Ohm tone source (-50 dBm available)
+CLK_PERIOD = 25e-9
+
+# Enable timeline (s): (rise, fall, expected to reach done)
+TIMELINES = {
+    "wake": [(20e-9, 1300e-9, True), (1400e-9, 1800e-9, False), (1900e-9, None, True)],
+    "cal": [(20e-9, None, True)],
+}
+STOP = {"wake": 3100.25e-9, "cal": 1150e-9}
+TONE_START = 3100e-9         # wake only: 250 ps of tone at the end; the settled power window ends before it
+PROBE_BITS = [f"d{s}_{b}" for s in (1, 2, 3) for b in (4, 3, 2, 1, 0)]
+# logic output -> the IP pin that its kit buffer drives
+BUFFERED = {"done": "DONE", "clkc": "CLKC", "bias_en": "EN", "h1": "H1", "h2": "H2", "h3": "H3"}
+BUFFERED.update({f"d{s}_{b}": f"D{s}{b}" for s in (1, 2, 3) for b in range(5)})
+
+
+def fail(message):
+    print(f"error: {message}")
+    sys.exit(1)
+
+
+# ---------------------------------------------------------------------------------------------------- netlist
+def subcircuits(texts):
+    """name -> (ports, [(instance, nodes, model)]) from SPICE texts (continuation lines joined)."""
+    found, current = {}, None
+    for text in texts:
+        for line in re.sub(r"\n\+", " ", text).split("\n"):
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                ports = [w for w in words[2:] if "=" not in w]
+                current = found.setdefault(words[1].lower(), (ports, []))
+            elif head == ".ends":
+                current = None
+            elif current is not None and head[0] == "x":
+                plain = [w for w in words[1:] if "=" not in w]
+                current[1].append((words[0], plain[:-1], plain[-1].lower()))
+    return found
+
+
+def flatten(subs, model, nodes, path):
+    """Yield (path of instance, model, its nodes as top-level names) for every leaf under an instance."""
+    ports, body = subs[model]
+    mapping = dict(zip([p.lower() for p in ports], nodes))
+    for inst, inodes, imodel in body:
+        full = [mapping.get(n.lower(), n.lower() if n == "0" else f"{path}.{n}".lower()) for n in inodes]
+        if imodel in subs:
+            yield from flatten(subs, imodel, full, f"{path}.{inst}".lower())
+        else:
+            yield f"{path}.{inst}".lower(), imodel, full
+
+
+# ---------------------------------------------------------------------------------------------------- deck
+def enable_pwl(timeline, vddl):
+    points = [(0.0, 0.0)]
+    for rise, fall, _ in timeline:
+        points += [(rise, 0.0), (rise + 200e-12, vddl)]
+        if fall is not None:
+            points += [(fall, vddl), (fall + 200e-12, 0.0)]
+    return " ".join(f"{t:.4g} {v:.4g}" for t, v in points)
+
+
+def tone_pwl(start, stop):
+    """A 140 GHz sine as a PWL of 48 points a period: its breakpoints hold the step to T/48 in the window."""
+    n = int((stop - start) * F_TONE * 48)
+    t = start + np.arange(n + 1) / (F_TONE * 48)
+    v = TONE_VS * np.sin(2 * np.pi * F_TONE * (t - start))
+    return " ".join(f"{a:.6e} {b:.5e}" for a, b in zip(t, v))
+
+
+def deck(mode, vddl, lv_pairs, q1_probes):
+    timeline = TIMELINES[mode]
+    stop = STOP[mode]
+    so = ROOT / "build/cosim/ridgeband_cal_cosim.so"
+    if not so.exists():
+        fail(f"{so} is missing: run make first")
+    lines = [f"* {mode} bench: ridgeband_lna waking, logic co-simulated",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {ROOT}/spice/ridgeband_lna.spice",
+             f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+             ".options method=gear reltol=1e-4",
+             "vcc VCC 0 {vdd}", "vddl VDDL 0 {vddl}",
+             "ibias VDDL IBIAS 150u", "rbias VDDL IBIAS 100k"]
+    for k in (1, 2, 3):
+        lines += [f"iref{k} IREF{k} 0 {I_REF}", f"rref{k} IREF{k} 0 {R_REF_SHUNT:g}"]
+    # bench clock, reset and enable through 50 Ohm with 200 ps edges
+    lines += ["vclk clk_s 0 PULSE(0 {vddl} 5n 200p 200p 12.3n 25n)", "rclk clk_s clk_a 50", "cclk clk_a 0 5f",
+              "vrst rst_s 0 PWL(0 0 10n 0 10.2n {vddl})", "rrst rst_s rstn_a 50", "crst rstn_a 0 5f",
+              f"ven en_s 0 PWL({enable_pwl(timeline, vddl)})", "ren en_s en_a 50", "cen en_a 0 5f"]
+    # comparator decisions return through a kit gate and a bridge at vddl/2
+    lines += [f"xcb{k} cmpb{k} CMP{k} VDDL 0 sg13g2_inv_1" for k in (1, 2, 3)]
+    # digital nets carry a g_ prefix: ngspice names are case-blind, so none may share a name with an analog pin
+    lines += ["abin [clk_a rstn_a en_a cmpb3 cmpb2 cmpb1] [g_clk g_rstn g_en g_nc3 g_nc2 g_nc1] bin",
+              f".model bin adc_bridge in_low={vddl / 2:.4g} in_high={vddl / 2:.4g} rise_delay=10p fall_delay=10p",
+              "ainv1 g_nc1 g_c1 dinv", "ainv2 g_nc2 g_c2 dinv", "ainv3 g_nc3 g_c3 dinv",
+              ".model dinv d_inverter rise_delay=10p fall_delay=10p",
+              "a_cal [g_c3 g_c2 g_c1 g_en g_rstn g_clk]",
+              "+ [" + " ".join(f"g_{n}" for n in ["done", "clkc", "bias_en", "h3", "h2", "h1"] + PROBE_BITS[10:] + PROBE_BITS[5:10]
+                                + PROBE_BITS[:5]) + "] cal_model",
+              f'.model cal_model d_cosim simulation="{so}" delay=100p']
+    digital = ["done", "clkc", "bias_en", "h1", "h2", "h3"] + PROBE_BITS
+    lines += ["abo [" + " ".join(f"g_{n}" for n in digital) + "] [" + " ".join(f"b_{n}" for n in digital) + "] bout",
+              f".model bout dac_bridge out_low=0 out_high={vddl:.4g} out_undef={vddl / 2:.4g} t_rise=100p t_fall=100p"]
+    # every logic output reaches its analog pin through a kit buffer at transistor level on VDDL
+    pin = BUFFERED
+    lines += [f"xbuf_{n} {pin[n]} b_{n} VDDL 0 sg13g2_buf_1" for n in digital]
+    lines += ["cdone DONE 0 5f"]
+    # RF: 50 Ohm source (the tone) and 50 Ohm load
+    if mode == "wake":
+        lines += [f"vtone tone 0 PWL(0 0 {TONE_START:.6e} 0 {tone_pwl(TONE_START, stop)})"]
+    else:
+        lines += ["vtone tone 0 0"]
+    lines += ["rsrc tone RFIN 50", "rload RFOUT 0 50",
+              "xdut RFIN RFOUT VCC VDDL 0 EN IBIAS IREF1 IREF2 IREF3",
+              "+ D14 D13 D12 D11 D10 D24 D23 D22 D21 D20 D34 D33 D32 D31 D30 H1 H2 H3 CLKC CMP1 CMP2 CMP3 ridgeband_lna"]
+    saves = ["v(DONE)", "v(EN)", "v(VDDL)", "v(VCC)", "i(vcc)", "i(vddl)", "v(IREF1)", "v(IREF2)", "v(IREF3)",
+             "v(tone)", "v(RFOUT)"] + [f"v({pin[n]})" for n in PROBE_BITS + ["h1", "h2", "h3"]]
+    saves += [p for probes in q1_probes for p in probes]
+    nodes = sorted({n for pair in lv_pairs for n in pair if n != "0"})
+    saves += [f"v({n})" for n in nodes]
+    lines += [".control", "save " + " ".join(saves),
+              f"tran 0.1n {stop:.6e} 0 2n", "set filetype=binary"]
+    for k, probes in enumerate(q1_probes, 1):
+        lines.append(f"let istage{k} = " + " + ".join(probes))
+    lines.append("write currents.raw time istage1 istage2 istage3 v(DONE) v(EN) i(vcc) i(vddl) v(VCC) v(VDDL) "
+                 "v(IREF1) v(IREF2) v(IREF3) v(tone) v(RFOUT) " + " ".join(f"v({pin[n]})" for n in PROBE_BITS))
+    if lv_pairs:
+        terms = []
+        for i, (a, b) in enumerate(sorted(lv_pairs)):
+            va = "0" if a == "0" else f"v({a})"
+            vb = "0" if b == "0" else f"v({b})"
+            lines.append(f"let lvp{i} = vecmax(abs({va} - {vb}))")
+            terms.append(f"lvp{i}")
+        lines.append("let lvmax = " + terms[0])
+        for t in terms[1:]:
+            lines.append(f"if {t} > lvmax\n let lvmax = {t}\nend")
+        lines.append("print lvmax")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(path, log):
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent)
+    Path(log).write_text(done.stdout + done.stderr)
+    bad = [l for l in (done.stdout + done.stderr).split("\n")
+           if re.search(r"(?i)^\s*(error|fatal)|timestep too small|cannot open shared library|aborted", l)]
+    if done.returncode != 0 or bad:
+        fail(f"ngspice failed on {path.name} (rc {done.returncode}): {bad[:3]}; see {log}")
+    return done.stdout
+
+
+# ---------------------------------------------------------------------------------------------------- measures
+def stage_currents(vec):
+    return [np.real(vec[f"istage{k}"]) for k in (1, 2, 3)]
+
+
+def targets(vec, i):
+    """N * I_REF per stage, I_REF being the current that the bench draws from the pin at sample i."""
+    return [N_CORE[k - 1] * (I_REF + np.real(vec[f"v(iref{k})"])[i] / R_REF_SHUNT) for k in (1, 2, 3)]
+
+
+def crossing(t, y, level, after, rising=True):
+    idx = np.nonzero((t > after) & ((y >= level) if rising else (y <= level)))[0]
+    return t[idx[0]] if idx.size else None
+
+
+def code_at(vec, t, when, vddl):
+    i = np.searchsorted(t, when)
+    return [sum((1 << b) * int(np.real(vec[f"v(d{s}{b})"])[i] > vddl / 2) for b in range(5)) for s in (1, 2, 3)]
+
+
+def main(mode):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    texts = [Path(os.environ["SIGNOFF_NETLIST"]).read_text(), (ROOT / "spice/ridgeband_lna.spice").read_text(),
+             Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()]
+    subs = subcircuits(texts)
+    top_nodes = ["RFIN", "RFOUT", "VCC", "VDDL", "0", "EN", "IBIAS", "IREF1", "IREF2", "IREF3"] + \
+        [f"D{s}{b}" for s in (1, 2, 3) for b in (4, 3, 2, 1, 0)] + ["H1", "H2", "H3", "CLKC", "CMP1", "CMP2", "CMP3"]
+    leaves = list(flatten(subs, "ridgeband_lna", [n.lower() for n in top_nodes], "xdut"))
+    # bench-level kit gates on the IP's pins, on VDDL, are sg13_lv devices too
+    for n, p in BUFFERED.items():
+        leaves += list(flatten(subs, "sg13g2_buf_1", [p.lower(), f"b_{n}", "vddl", "0"], f"xbuf_{n}"))
+    for k in (1, 2, 3):
+        leaves += list(flatten(subs, "sg13g2_inv_1", [f"cmpb{k}", f"cmp{k}", "vddl", "0"], f"xcb{k}"))
+    q1 = {1: [], 2: [], 3: []}
+    lv_pairs = set()
+    for inst, model, nodes in leaves:
+        m = re.fullmatch(r"xdut\.xs([123])\.(xq1[pn]\d+)", inst)
+        if m and model == "npn13g2":
+            q1[int(m[1])].append(f"@q.{inst}.qnpn13g2[ic]")
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            d, g, s, b = nodes[:4]
+            lv_pairs |= {tuple(sorted(p)) for p in ((d, g), (d, s), (d, b), (g, s), (g, b), (s, b)) if p[0] != p[1]}
+    if not all(q1.values()):
+        fail(f"no common-emitter devices found in a stage: {q1}")
+    path = folder / f"{mode}.sp"
+    path.write_text(deck(mode, vddl, lv_pairs, [q1[k] for k in (1, 2, 3)]))
+    out = run_ngspice(path, folder / f"{mode}.ngspice.log")
+    vec = raw.read_raw(folder / "currents.raw")[-1].vectors
+    vec = {k.lower(): v for k, v in vec.items()}
+    t = np.real(vec["time"])
+    done = np.real(vec["v(done)"])
+    istage = stage_currents(vec)
+    ok, t_done, settle, i_err = 0, [], [], []
+    timeline = TIMELINES[mode]
+    for n, (rise, fall, expect) in enumerate(timeline):
+        end = fall if fall is not None else (TONE_START if mode == "wake" else STOP[mode])
+        t_up = crossing(t, done, vddl / 2, rise)
+        reached = t_up is not None and t_up < end
+        if not expect:
+            if reached:
+                print(f"note: done rose during the enable cut short at {rise * 1e9:.0f} ns")
+            continue
+        if not reached:
+            print(f"note: done did not rise after the enable at {rise * 1e9:.0f} ns")
+            t_done.append(float("inf"))
+            continue
+        t_done.append(t_up - rise)
+        i_done = np.searchsorted(t, t_up)
+        hold = (t > end - 50e-9) & (t < end - 5e-9)
+        settled = [float(np.mean(i[hold])) for i in istage]
+        at_done = [float(i[i_done]) for i in istage]
+        settle.append(transient.settle_err(at_done, settled))
+        tg = targets(vec, i_done)
+        errs = [100 * (a / b - 1) for a, b in zip(at_done, tg)]
+        i_err.append(max(abs(e) for e in errs))
+        codes = code_at(vec, t, t_up + 1e-9, vddl)
+        print(f"note: enable at {rise * 1e9:.0f} ns: done after {(t_up - rise) * 1e9:.1f} ns, codes {codes}, "
+              f"stage currents at done {[round(a * 1e3, 3) for a in at_done]} mA, targets "
+              f"{[round(b * 1e3, 3) for b in tg]} mA, errors {[round(e, 2) for e in errs]} %")
+        ok += all(abs(e) <= 5 for e in errs)
+    if mode == "cal":
+        print(f"i_err_pct = {i_err[0] if i_err else 1e3:.6g}")
+        return
+    print(f"t_done_ns = {max(t_done) * 1e9:.6g}")
+    print(f"settle_err_pct = {max(settle) if settle else 1e3:.6g}")
+    print(f"enables_ok = {ok}")
+    m = re.search(r"lvmax\s*=\s*(\S+)", out)
+    if not m:
+        fail("the deck printed no lvmax")
+    print(f"lv_vmax_v = {float(m[1]):.6g}")
+    window = (t > TONE_START - 150e-9) & (t < TONE_START - 10e-9)
+    p = np.real(vec["v(vcc)"]) * -np.real(vec["i(vcc)"]) + np.real(vec["v(vddl)"]) * -np.real(vec["i(vddl)"])
+    print(f"power_mw = {1e3 * np.trapezoid(p[window], t[window]) / (t[window][-1] - t[window][0]):.6g}")
+    a_out = transient.sine_amplitude(t, np.real(vec["v(rfout)"]), F_TONE, t_start=STOP[mode] - 70e-12, t_stop=STOP[mode])
+    a_src = transient.sine_amplitude(t, np.real(vec["v(tone)"]), F_TONE, t_start=STOP[mode] - 70e-12, t_stop=STOP[mode])
+    g_tran = 20 * np.log10(2 * a_out / a_src)
+    print(f"gain_tran_db = {g_tran:.6g}")
+    codes = code_at(vec, t, TONE_START, vddl)
+    print(f"note: final codes {codes}")
+    g_sp = final_codes_sp(folder, codes, vddl)
+    print(f"note: .sp at the final codes: {g_sp:.3f} dB at 140 GHz")
+    print(f"gain_delta_db = {abs(g_sp - g_tran):.6g}")
+
+
+def final_codes_sp(folder, codes, vddl):
+    """A .sp at the final codes (code sources in place of the logic, half cells on), 140 GHz gain in dB."""
+    lines = ["* final-codes .sp", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {ROOT}/spice/ridgeband_lna.spice",
+             f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+             (ROOT / "benches/lna_fixture.inc").read_text(),
+             "vp1 RFIN 0 dc 0 ac 1 portnum 1 z0 50", "vp2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50", ".control",
+             f"let vddl_v = {vddl}"]
+    for s, c in enumerate(codes, 1):
+        lines += [f"alter vd{s}{b} dc = {vddl * ((c >> b) & 1)}" for b in range(5)] + [f"alter vh{s} dc = {vddl}"]
+    lines += ["sp lin 41 130G 150G", "set filetype=binary", "write final_sp.raw s_1_1 s_2_1 s_1_2 s_2_2", ".endc", ".end"]
+    path = folder / "final_sp.sp"
+    path.write_text("\n".join(lines) + "\n")
+    run_ngspice(path, folder / "final_sp.ngspice.log")
+    f, s = rf.sparams_from_plot(raw.read_raw(folder / "final_sp.raw")[-1])
+    return float(rf.value_at(f, rf.gain_db(s[:, 1, 0]), F_TONE))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in TIMELINES:
+        fail("usage: python3 benches/wake.py wake|cal")
+    main(sys.argv[1])

@@ -1,0 +1,68 @@
+"""Post scripts of the AC benches: read the raw files that a deck wrote in $SIGNOFF_DIR and print figures.
+
+    python3 -m ridgeband.post sp       gain_140_db, bw3db_ghz, s11_max_db at the trim codes; mu_min over the
+                                       trim codes and codes 0 and 31 (1 to 300 GHz)
+    python3 -m ridgeband.post noise    nf_140_db, referred to a 290 K source (noiseless source resistor in the deck)
+    python3 -m ridgeband.post cmstab   mu_cm_min over every common-mode two-port the deck wrote
+
+Each figure is printed as "name = number". A missing or broken raw file raises, so the bench fails.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import raw, rf
+
+F0 = 140e9
+
+
+def _plot(folder, name):
+    path = Path(folder, name)
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: the deck did not write it")
+    return raw.read_raw(path)[-1]
+
+
+def sp_figures(folder):
+    f, s = rf.sparams_from_plot(_plot(folder, "sp_trim.raw"))
+    rf.check_forward(f, s, F0)
+    gain = rf.gain_db(s[:, 1, 0])
+    mus = [rf.mu_min(f, s)[1]]
+    for other in ("sp_code0.raw", "sp_code31.raw"):
+        fo, so = rf.sparams_from_plot(_plot(folder, other))
+        mus.append(rf.mu_min(fo, so)[1])
+    return {"gain_140_db": rf.value_at(f, gain, F0), "bw3db_ghz": rf.bw3db(f, gain, F0) / 1e9,
+            "s11_max_db": rf.s11_max_db(f, s[:, 0, 0], 130e9, 150e9), "mu_min": min(mus)}
+
+
+def noise_figures(folder):
+    plot = _plot(folder, "noise.raw")
+    f = np.real(plot["frequency"])
+    vin = np.abs(plot["inoise_spectrum"])
+    r_source = float(os.environ.get("RIDGEBAND_RSOURCE", "50"))
+    nf = rf.nf_db(vin ** 2, r_source)
+    return {"nf_140_db": float(np.interp(F0, f, nf))}
+
+
+def cmstab_figures(folder):
+    files = sorted(Path(folder).glob("cm_*.raw"))
+    if not files:
+        raise FileNotFoundError(f"{folder}: the deck wrote no cm_*.raw file")
+    worst = min(rf.mu_min(*rf.sparams_from_plot(raw.read_raw(path)[-1]))[1] for path in files)
+    return {"mu_cm_min": worst}
+
+
+def main(argv):
+    which = {"sp": sp_figures, "noise": noise_figures, "cmstab": cmstab_figures}
+    if len(argv) != 2 or argv[1] not in which:
+        sys.exit("usage: python3 -m ridgeband.post sp|noise|cmstab")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    for name, value in which[argv[1]](folder).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

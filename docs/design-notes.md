@@ -1,0 +1,59 @@
+# Design notes
+
+Each design failure met, with its cause and fix. Figures name the run that made them (hand runs of
+`signoff sim signoff/ridgeband_lna.toml BENCH --corner C`, 2026-12-22, unless stated).
+
+## Signal path
+
+- **First tuning peaked at 84 GHz.** The first-cut winding inductances (110 pH differential everywhere, 60 pH on
+  the balun's single-ended sides) resonated with the stages' device capacitance far below the band: gain
+  34 dB at 84 GHz, 18.8 dB at 140 GHz. Fix: the eight winding inductances were fitted (scratch Nelder-Mead
+  on an ideal-bias copy of the chain, 300 evaluations, not kept in the project) for gain at 140 GHz with
+  S11 <= -11 dB and a flat 127-153 GHz band, k = 0.70 and Q = 20 held fixed. Result on the sp bench at tt:
+  32.9 dB, 27.2 GHz, S11 -13.1 dB, mu 1.046.
+- **ngspice's `meas` after `sp` crashes** (segmentation fault, ngspice-45, seen on the scratch tuning deck). The
+  sp bench writes raw files and measures in Python (ridgeband.post) instead.
+
+## Bias loop
+
+- **Trim pinned at code 31.** The first replica gave Q_ref too little voltage: R_E,ref = 600 Ohm at the DAC's
+  ~0.3 mA left the core at ~0.5 mA an instance (first .op at tt: 0.51 mA at code 0, 0.67 mA at code 16), so the
+  sp bench's trim ended at 31 31 31. Cause: Q_ref carries the DAC current less every base current of its stage
+  (~50 uA), and the DAC's unit drains sat low. Fix: R_E,ref of five units (750 Ohm); trim codes then 16 17 17,
+  and 10 10 10 with the final DAC.
+- **The replica's hv PMOS mirror was too small for the DAC's compliance.** At W 20 um the diode PMOS carrying
+  0.65 mA (code 31) pulled IDAC to 0.37 V at tt and the DAC's cascodes collapsed (found on the dac bench's
+  stand-in load). Fix: MP1/MP2 160/0.5 um, ng 16; IDAC 0.86 V at slow_cold, 1.03 V at tt.
+- **VCAS headroom.** VCAS must sit one VBE above SENSE (~1.82-1.84 V) while VCC may be 1.9 V, which leaves no
+  room for a current source. First cut: vcas_bias sets VCAS = VCC - a (VCC - VBE) with a resistor and a diode,
+  tracking at the paired corners only (R6 stays open for the mixed supplies).
+
+## Comparator (strongarm)
+
+- **Output latch loaded the two outputs unequally**: an SR latch hung directly on the StrongARM outputs gave a
+  +-10 mV offset that followed the previous decision. Fix: identical isolation inverters between the outputs and
+  the latch.
+- **Internal nodes overshot VDDL**: with all four reset PMOS and a long input pair the pair's channel charge lifted
+  DP/DN to 2.15 V (lv overstress). Fix: only the outputs are reset; a weaker tail. Internal maximum 1.24 V at
+  fast_cold (comp bench).
+- **Channel-charge mismatch dominated the offset** (sigma 2.9-3.8 mV). Fix: 0.6 pF cap_cmim on DP and DN; sigma
+  1.2 mV at tt. Still open: fast_cold 3 sigma 1.80% of the sense drop (30 samples), against 1.5%.
+- **Bench sign error** in the first comp bench's search variable; fixed.
+
+## Bias DAC
+
+- **Reference through an EN-gated hv cascode starved at slow_cold** (Vgs too low to pass 50 uA; currents -39%).
+  Fix: IBIAS straight into the lv reference diode; EN low pulls IBIAS to ground through an in-cell inverter and
+  pull-down.
+- **Span centred with the half cell off.** I_base = 0.695 I_mid gives 30.2% with the half cell on (as the row is
+  measured), 0.2% from the floor. Fix: I_base = 0.685 I_mid (139 unit fingers): 30.54% with the half cell on.
+
+## Benches
+
+- **Case-blind node names in the wake deck**: the logic's digital nets en, done, clkc and h1..h3 shared names with
+  the IP's analog pins EN, DONE, CLKC and H1..H3 (ngspice names are case-blind), which tied the bridges to the
+  pins and drove EN to 2.43 V. Fix: every digital net carries a g_ prefix.
+- **The first tone window ran 170 ns** at 48 points a period (a 29 MB deck that did not finish in 25 minutes).
+  Fix: 250 ps of tone at the end of the run, amplitude fitted over its last 70 ps.
+- **`setplot noise1` failed** in the noise bench: ngspice numbers plots with one counter, so after the trim's
+  operating points the spectrum plot is noise6. Fix: `setplot previous` after `noise`.
