@@ -18,27 +18,36 @@ against a replica, a 5-bit current DAC and a StrongARM comparator, then raises d
 
 ## Results
 
-Schematic figures (no block drawn yet) at the typical corner, from `signoff sim signoff/ridgeband_lna.toml BENCH
---corner tt` runs of 2026-12-22 (one bench at a time, nominal unless samples are named). The figures over every
-corner and the mismatch rows are those of the last CI run's `signoff run`, whose table (build/signoff/ridgeband_lna/
-spec/table.md) is printed in the CI log; rows still open are listed in signoff/pending, which CI prints.
+Schematic figures (no block drawn yet), worst over the four corners and the seeded samples, from the
+`signoff run signoff/ridgeband_lna.toml` of the CI run made on a clean clone on 2026-12-22 (verdict SIGNOFF OPEN
+expected; that run's own verdict was FAIL only on the rows since added to signoff/pending).
 
-| row | limit | tt figure (schematic) | status |
-|---|---|---|---|
-| gain (sp.gain_140_db) | >= 15 dB | 32.9 dB | met at tt |
-| bandwidth (sp.bw3db_ghz) | >= 20 GHz | 27.2 GHz | met at tt |
-| input_match (sp.s11_max_db) | <= -8 dB | -13.1 dB | met at tt |
-| stability (sp.mu_min) | >= 1 | 1.046 | met at tt |
-| noise_figure (noise.nf_140_db) | <= 11 dB (stretch 8) | 7.42 dB | met at tt |
-| function_tt / function (wake.gain_tran_db) | >= 15 dB | see CI | see CI |
-| ratio_error (replica.ratio_err_pct) | <= 2 % | 0.03 % (nominal) | see CI for 20 samples |
-| dac_span, quantisation (dac) | >= 30 %, <= 2 % | 30.39-30.71 %, <= 1.981 % (20 samples, all four corners, hand runs) | met |
-| comparator_offset (comp) | +-1.5 % (3 sigma) | 1.48 % tt; 1.80 % fast_cold | open (signoff/pending) |
-| cm_stability, model, logic, flow rows | | not built | open (signoff/pending) |
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| gain | >= 15 dB | 16.26 dB (tt 32.9) | slow_hot | met |
+| bandwidth | >= 20 GHz | 22.25 GHz | fast_cold | met |
+| input_match | <= -8 dB | -10.23 dB | slow_hot | met |
+| stability | >= 1 | 1.039 | fast_cold | met |
+| cm_stability | >= 1 | not measured | | open: bench not built |
+| noise_figure | <= 11 dB | 10.74 dB (tt 7.42) | slow_hot | met (stretch 8 dB missed) |
+| function_tt | >= 15 dB | 32.79 dB | tt | met |
+| function | >= 15 dB | 16.10 dB | slow_hot | met |
+| wake_time | <= 1500 ns | 960.4 ns | tt | met |
+| wake_settled | <= 2 % | 0.0001 % | tt | met |
+| final_codes_gain | <= 1 dB | 0.159 dB | slow_hot | met |
+| calibrated_current | <= 5 % | 9.02 % | tt sample 8 | open |
+| startup | >= 2 | 2 | all | met |
+| lv_stress | <= 1.32 V | 1.416 V | fast_cold | open |
+| power | <= 105 mW | 77.36 mW | tt | met |
+| dac_span | >= 30 % | 30.39 % | slow_cold sample 15 | met |
+| quantisation | <= 2 % | 1.981 % | fast_cold sample 11 | met |
+| comparator_offset | +-1.5 % | not measured in CI (bench refused) | | open |
+| ratio_error | <= 2 % | 3.45 % | slow_hot sample 2 | open |
+| model, logic and flow rows | | not built | | open |
 
-Runtime of one run of each bench on this machine (8 cores, one ngspice thread a run), measured by hand:
-sp ~4 s, noise ~4 s, replica ~4 s, dac ~16 s, comp ~5 s, wake ~3 min, cal ~1.5 min (estimate from the wake run's
-first enable). CI runs: sp, noise, wake 4 each; cal 32; dac 80; replica 80; comp 120.
+The signoff run of that CI took 218 s for all benches (8 cores); the whole .ci/run about 5 minutes. One run each,
+by hand: sp ~4 s, noise ~4 s, replica ~4 s, dac ~16 s, comp ~5 s, wake ~3 min. CI runs: sp, noise, wake 4 each;
+cal 32; dac 80; replica 80; comp 120.
 
 ## Set-up
 
