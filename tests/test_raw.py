@@ -1,6 +1,9 @@
 """ridgeband.raw: ngspice raw files, binary and ASCII, real and complex, one or several plots."""
 
 import shutil
+import subprocess
+import tempfile
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,13 +14,26 @@ from ridgeband.raw import RawError, read_raw
 TAU = 1e-9  # R1 C1 of tests/cases/rc_raw.cir
 
 
+def _make_raws():
+    """Run tests/cases/rc_raw.cir once in a scratch folder: the raw files are made here, never committed."""
+    folder = Path(tempfile.mkdtemp(prefix="rc_raw_"))
+    shutil.copy(CASES / "rc_raw.cir", folder)
+    done = subprocess.run(["ngspice", "-b", "rc_raw.cir"], cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0 or not (folder / "rc_ac_tran_ascii.raw").exists():
+        raise RuntimeError(f"ngspice did not write the raw files of rc_raw.cir: {done.stdout[-500:]}{done.stderr[-500:]}")
+    return folder
+
+
+RAWS = _make_raws()
+
+
 def _rc_ac(f):
     return 1.0 / (1.0 + 2j * np.pi * f * TAU)
 
 
 @pytest.mark.parametrize("kind", ["bin", "ascii"])
 def test_single_plot(kind):
-    plots = read_raw(CASES / f"rc_tran_{kind}.raw")
+    plots = read_raw(RAWS / f"rc_tran_{kind}.raw")
     assert len(plots) == 1
     p = plots[0]
     assert p.plotname == "Transient Analysis" and p.flags == ("real",)
@@ -32,7 +48,7 @@ def test_single_plot(kind):
 
 @pytest.mark.parametrize("kind", ["bin", "ascii"])
 def test_two_plots_complex_and_real(kind):
-    ac, tran = read_raw(CASES / f"rc_ac_tran_{kind}.raw")
+    ac, tran = read_raw(RAWS / f"rc_ac_tran_{kind}.raw")
     assert ac.plotname == "AC Analysis" and ac.is_complex
     assert tran.plotname == "Transient Analysis" and not tran.is_complex
     f = ac["frequency"].real
@@ -42,7 +58,7 @@ def test_two_plots_complex_and_real(kind):
 
 
 def test_binary_equals_ascii():
-    for b, a in zip(read_raw(CASES / "rc_ac_tran_bin.raw"), read_raw(CASES / "rc_ac_tran_ascii.raw")):
+    for b, a in zip(read_raw(RAWS / "rc_ac_tran_bin.raw"), read_raw(RAWS / "rc_ac_tran_ascii.raw")):
         assert b.names == a.names
         for name in b.names:
             np.testing.assert_allclose(b[name], a[name], rtol=1e-14)
@@ -50,7 +66,7 @@ def test_binary_equals_ascii():
 
 def _copy(tmp_path, name):
     dst = tmp_path / name
-    shutil.copy(CASES / name, dst)
+    shutil.copy(RAWS / name, dst)
     return dst
 
 

@@ -1,6 +1,6 @@
 * RC low-pass (R = 1k, C = 1p, tau = 1 ns) for the raw-file reader's test files.
 * Writes the .tran plot alone in binary and ASCII, and the .ac and .tran plots together in one file.
-* Regenerate from tests/cases/: ngspice -b rc_raw.cir
+* tests/test_raw.py runs it in a scratch folder; the raw files are not committed.
 V1 in 0 dc 0 ac 1 pulse(0 1 1n 10p 10p 10n 20n)
 R1 in out 1k
 C1 out 0 1p
