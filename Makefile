@@ -2,12 +2,13 @@
 #   make            netlists (xschem) and the co-simulation library of the calibration logic
 #   make test       the measurement and co-simulation tests (pytest)
 #   make demo       the main job: the wake bench at the typical corner, through signoff
+#   make stages     the per-stage runs at tt, slow_hot and fast_cold (tune/stages.py), into build/tune/rec
 ROOT := $(CURDIR)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_stage1 lna_stage bias_dac1 bias_dac replica1 replica strongarm vcas_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test demo clean
+.PHONY: all netlists test demo stages clean
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -26,6 +27,12 @@ test: all
 
 demo: all
 	signoff sim signoff/ridgeband_lna.toml wake --corner tt
+
+STAGE_CORNERS := tt slow_hot fast_cold
+stages: netlists
+	@mkdir -p build/tune/rec
+	for c in $(STAGE_CORNERS); do python3 -m tune.stages $$c build/tune/rec > build/tune/rec/$$c.txt || exit 1; done
+	cat $(STAGE_CORNERS:%=build/tune/rec/%.txt)
 
 clean:
 	rm -rf build

@@ -1,0 +1,109 @@
+"""Per-stage runs: each stage cell alone, differential two-port at 100-200 GHz, ideal bias, at a corner.
+
+    python3 -m tune.stages CORNER [OUT]     table of MAG/MSG, K, NFmin and Zopt at 140 GHz per stage kind,
+                                            current per instance and cascode-base voltage (the record of R7)
+
+The stage (lna_stage1: 4 + 4 instances a side; lna_stage: 5 + 5) is driven and read through ideal differential
+couplers (bench elements: a VCVS senses V(p) - V(n), two CCCS put the port current into p and out of n; 100 Ohm
+ports), so the two-port is the stage's differential mode alone. Bias: bases through 1 uH from a base voltage that
+a bounded Newton search (6 steps) sets for the wanted stage current, taken as the collector supply's current
+(ngspice ties any node named GND to ground, so a cell's GND pin cannot be measured on its own); collectors through
+1 uH from VCC; the cascode bases on an ideal VCAS through the stage's own damping rppd. .sp with noise (ngspice's
+donoise) gives S, the noise-current correlation Cy (A^2/Hz, one-sided) and NFmin/Sopt. The kit's npn13G2 as
+shipped (sw_nqs = 0: excess phase off).
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ridgeband import raw
+from tune import kit
+
+ROOT = kit.ROOT
+KINDS = {"lna_stage1": 8, "lna_stage": 10}       # common-emitter instances per stage (both sides)
+I_INST = (0.8e-3, 1.0e-3, 1.2e-3, 1.4e-3)          # A per instance at 27 C (scaled by the PTAT factor)
+VCAS_DROP = (0.05, 0.10, 0.16)                      # V below VCC for the cascode bases
+T_NOM = 300.15
+
+
+def ptat(corner):
+    """The PTAT reference's factor at a corner: T / 300.15 K."""
+    return (kit.corners()[corner]["temp"] + 273.15) / T_NOM
+
+
+def deck(corner, kind, n_inst, points, f1=100e9, f2=200e9):
+    """points: [(tag, current per instance in A, VCC - VCAS in V)]; writes st_<tag>.raw per point."""
+    vdd = kit.corners()[corner]["vdd"]
+    lines = [kit.header(corner).rstrip(), f".include {ROOT}/build/xschem/{kind}.spice",
+             "vcc vccn 0 {vdd}", "vcas vcasn 0 {vdd - 0.05}", "vb vbn 0 0.9",
+             "lbp vbn bp 1u", "lbn vbn bn 1u", "lcp vccn cp 1u", "lcn vccn cn 1u",
+             f"xs bp bn cp cn vcasn 0 {kind}",
+             "vp1 pa 0 dc 0 ac 1 portnum 1 z0 100", "vp2 pb 0 dc 0 ac 0 portnum 2 z0 100",
+             "cpa pa xa 1u", "ea xa 0 value={v(bp) - v(bn)}", "fap 0 bp ea 1", "fan bn 0 ea 1",
+             "cpb pb xb 1u", "eb xb 0 value={v(cp) - v(cn)}", "fbp 0 cp eb 1", "fbn cn 0 eb 1",
+             ".control", "set filetype=binary"]
+    for tag, i_inst, drop in points:
+        target = i_inst * n_inst
+        rt = 0.3 / target
+        lines += [f"alter vcas dc = {vdd - drop}", "setplot const", "let vbv = 0.95", "let k = 0",
+                  "while k < 6", "  alter vb dc = $&vbv", "  op", "  let itot = -i(vcc)",
+                  f"  let vbv = vbv + ({target} - itot) * {rt * 1.1:.6g}", "  setplot const",
+                  "  let k = k + 1", "end", "alter vb dc = $&vbv", "op",
+                  f"print -i(vcc) v(vbn) v(xs.e) v(xs.xp) > bias_{tag}.txt",
+                  f"sp lin {int(round((f2 - f1) / 1e9)) + 1} {f1:g} {f2:g} 1",
+                  f"write st_{tag}.raw all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def load(path):
+    """(f, S (F,2,2) at 100 Ohm, Cy (F,2,2) in A^2/Hz, NFmin dB, Zopt Ohm) from a stage run's raw file."""
+    p = raw.read_raw(path)[-1]
+    f = np.real(p["frequency"])
+    s = np.empty((f.size, 2, 2), dtype=complex)
+    cy = np.empty((f.size, 2, 2), dtype=complex)
+    for i in (1, 2):
+        for j in (1, 2):
+            s[:, i - 1, j - 1] = p[f"s_{i}_{j}"]
+            cy[:, i - 1, j - 1] = p[f"i(cy_{i}_{j})"]
+    sopt = p["sopt"]
+    return f, s, cy, np.real(p["nfmin"]), 100 * (1 + sopt) / (1 - sopt)
+
+
+def mag_db(s):
+    """Maximum available gain (K > 1) or maximum stable gain (K <= 1) in dB, and K, of S (..., 2, 2)."""
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    d = s11 * s22 - s12 * s21
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(d) ** 2) / (2 * abs(s12 * s21))
+    msg = abs(s21) / abs(s12)
+    g = np.where(k > 1, msg * (k - np.sqrt(np.maximum(k * k - 1, 0))), msg)
+    return 10 * np.log10(g), k
+
+
+def run(corner, kind, points, out):
+    kit.run(deck(corner, kind, KINDS[kind], points), out, f"stages_{kind}")
+    return {tag: load(Path(out) / f"st_{tag}.raw") for tag, _, _ in points}
+
+
+def main(argv):
+    corner = argv[1]
+    out = Path(argv[2] if len(argv) > 2 else ROOT / "build/tune/stages") / corner
+    scale = ptat(corner)
+    print(f"# per-stage runs at {corner} (tune.stages): differential two-port of each stage cell, ideal bias;")
+    print(f"# current per instance = the 27 C value x {scale:.3f} (PTAT reference); values at 140 GHz")
+    print("# stage       mA/inst(27C)  VCC-VCAS  MAG/MSG dB    K   NFmin dB  Zopt (Ohm, differential)")
+    for kind in KINDS:
+        points = [(f"{kind}_{ii}_{iv}", i * scale, d) for ii, i in enumerate(I_INST) for iv, d in enumerate(VCAS_DROP)]
+        data = run(corner, kind, points, out)
+        for (tag, i, d) in points:
+            f, s, cy, nfmin, zopt = data[tag]
+            g, k = mag_db(s)
+            j = int(np.argmin(abs(f - 140e9)))
+            print(f"{kind:11s}  {i / scale * 1e3:6.2f}      {d:5.2f} V   {g[j]:6.2f}   {k[j]:6.3f}  {nfmin[j]:6.2f}"
+                  f"   {zopt[j].real:6.1f} {zopt[j].imag:+6.1f}j")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

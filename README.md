@@ -28,7 +28,7 @@ expected; that run's own verdict was FAIL only on the rows since added to signof
 | bandwidth | >= 20 GHz | 22.25 GHz | fast_cold | met |
 | input_match | <= -8 dB | -10.23 dB | slow_hot | met |
 | stability | >= 1 | 1.039 | fast_cold | met |
-| cm_stability | >= 1 | not measured | | open: bench not built |
+| cm_stability | >= 1 | 1.0727 (hand runs, all four corners) | every corner | met |
 | noise_figure | <= 11 dB | 10.74 dB (tt 7.42) | slow_hot | met (stretch 8 dB missed) |
 | function_tt | >= 15 dB | 32.79 dB | tt | met |
 | function | >= 15 dB | 16.10 dB | slow_hot | met |
@@ -46,7 +46,7 @@ expected; that run's own verdict was FAIL only on the rows since added to signof
 | model, logic and flow rows | | not built | | open |
 
 The signoff run of that CI took 218 s for all benches (8 cores); the whole .ci/run about 5 minutes. One run each,
-by hand: sp ~4 s, noise ~4 s, replica ~4 s, dac ~16 s, comp ~5 s, wake ~3 min. CI runs: sp, noise, wake 4 each;
+by hand: sp ~4 s, noise ~4 s, cmstab ~3 s, replica ~4 s, dac ~16 s, comp ~5 s, wake ~3 min. CI runs: sp, noise, cmstab, wake 4 each;
 cal 32; dac 80; replica 80; comp 120.
 
 ## Set-up
@@ -57,6 +57,7 @@ failed stands in signoff/pending).
 
     make demo      # the main job: builds the netlists and the logic's co-simulation library, then the wake bench at tt
     make test      # builds, then the measurement and co-simulation tests (pytest)
+    make stages    # the per-stage runs at tt, slow_hot and fast_cold, recorded in docs/tuning.md
 
 CI (.ci/run) installs what it uses, builds from source, runs `make test`, prints signoff/pending, then
 `signoff run signoff/ridgeband_lna.toml`.
@@ -65,6 +66,6 @@ CI (.ci/run) installs what it uses, builds from source, runs `make test`, prints
 
 cells/ (xschem leaf cells), spice/ (hand-written lumped passives, feeds and the chain), rtl/ (the calibration logic
 and its co-simulation wrapper), cosim/ (its Verilator build), benches/ (ngspice decks and the wake/cal command),
-ridgeband/ (measurements in Python: raw files, gain, bandwidth, S11, mu, noise figure, settling, sine amplitude,
+tune/ (per-stage runs of the stage cells), ridgeband/ (measurements in Python: raw files, gain, bandwidth, S11, mu, noise figure, settling, sine amplitude,
 worst over corners), tests/ (cases/, fixtures/, faults/), signoff/ (configuration, locked limits, pending),
-docs/ (design notes, review table, attempts).
+docs/ (design notes, review table, tuning record, attempts).

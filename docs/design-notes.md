@@ -57,3 +57,20 @@ Each design failure met, with its cause and fix. Figures name the run that made 
   Fix: 250 ps of tone at the end of the run, amplitude fitted over its last 70 ps.
 - **`setplot noise1` failed** in the noise bench: ngspice numbers plots with one counter, so after the trim's
   operating points the spectrum plot is noise6. Fix: `setplot previous` after `noise`.
+- **A cell's ground pin named GND is ground itself.** ngspice ties every node named GND to node 0, a subcircuit
+  port named GND included (a two-line test deck, 2026-12-22: a 1 Ohm resistor from a port named GND to 0 carried
+  no current). So a cell's ground current cannot be read at its pin, and a ground return of its own (design
+  review, R13) cannot be put in series with it, while the cells call that pin GND. tune/stages.py reads the stage
+  current at the collector supply instead; the returns wait for the ground pin to be renamed in every cell.
+- **Loop variables lost after `sp`** in the first cmstab deck: each `sp` makes a new current plot, and a `let`
+  vector of the control loop made in the previous plot was no longer found. Fix: `setplot const` before each
+  `let`, so the loop's vectors live in the constants plot.
+
+## Common-mode stability
+
+- **Where the cmstab minimum sits.** mu_cm_min is 1.0727 at tt, slow_hot, slow_cold and fast_cold (hand runs of
+  the cmstab bench, 2026-12-22) and at every code; the least mu is the low-frequency floor of the collector
+  pairs' port, which sees cc_feed's 1.2 Ohm route to VCC, not a peak in the band. A scratch copy with the stage's
+  VCAS damping rppd shorted (0.01 Ohm, in both stage cells; tt and fast_cold) gave the same figure, so the bench has not yet been shown to fail a
+  real slip in the feeds; the planted fault that must fail it stays in signoff/pending.
+
