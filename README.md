@@ -19,8 +19,10 @@ against a replica, a 5-bit current DAC and a StrongARM comparator, then raises d
 ## Results
 
 Schematic figures (no block drawn yet), worst over the four corners and the seeded samples, from the
-`signoff run signoff/ridgeband_lna.toml` of the CI run made on a clean clone on 2026-12-22 (verdict SIGNOFF OPEN
-expected; that run's own verdict was FAIL only on the rows since added to signoff/pending).
+`signoff run signoff/ridgeband_lna.toml` of the CI run made on a clean clone of commit dcf677f on 2026-12-22. That
+run's verdict was SIGNOFF FAIL on one item only: the pending row p1db_stretch, under which nothing fails (a
+stretch row is printed, not judged); the row has since been folded into the model's pending row, so the
+verdict expected now is SIGNOFF OPEN.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -28,7 +30,7 @@ expected; that run's own verdict was FAIL only on the rows since added to signof
 | bandwidth | >= 20 GHz | 22.25 GHz | fast_cold | met |
 | input_match | <= -8 dB | -10.23 dB | slow_hot | met |
 | stability | >= 1 | 1.039 | fast_cold | met |
-| cm_stability | >= 1 | 1.0727 (hand runs, all four corners) | every corner | met |
+| cm_stability | >= 1 | 1.0727 | every corner and code | met |
 | noise_figure | <= 11 dB | 10.74 dB (tt 7.42) | slow_hot | met (stretch 8 dB missed) |
 | function_tt | >= 15 dB | 32.79 dB | tt | met |
 | function | >= 15 dB | 16.10 dB | slow_hot | met |
@@ -41,13 +43,13 @@ expected; that run's own verdict was FAIL only on the rows since added to signof
 | power | <= 105 mW | 77.36 mW | tt | met |
 | dac_span | >= 30 % | 30.39 % | slow_cold sample 15 | met |
 | quantisation | <= 2 % | 1.981 % | fast_cold sample 11 | met |
-| comparator_offset | +-1.5 % | not measured in CI (bench refused) | | open |
+| comparator_offset | +-1.5 % | 1.80 % (3 sigma, 30 samples) | fast_cold | open |
 | ratio_error | <= 2 % | 3.45 % | slow_hot sample 2 | open |
 | model, logic and flow rows | | not built | | open |
 
-The signoff run of that CI took 218 s for all benches (8 cores); the whole .ci/run about 5 minutes. One run each,
+The signoff run of that CI took 343 s for all benches (8 cores); the whole .ci/run about 6 minutes. One run each,
 by hand: sp ~4 s, noise ~4 s, cmstab ~3 s, replica ~4 s, dac ~16 s, comp ~5 s, wake ~3 min. CI runs: sp, noise, cmstab, wake 4 each;
-cal 32; dac 80; replica 80; comp 120.
+cal 32; dac 80; replica 80; comp 120 (30 samples at each corner).
 
 ## Set-up
 
@@ -68,4 +70,4 @@ cells/ (xschem leaf cells), spice/ (hand-written lumped passives, feeds and the 
 and its co-simulation wrapper), cosim/ (its Verilator build), benches/ (ngspice decks and the wake/cal command),
 tune/ (per-stage runs of the stage cells), ridgeband/ (measurements in Python: raw files, gain, bandwidth, S11, mu, noise figure, settling, sine amplitude,
 worst over corners), tests/ (cases/, fixtures/, faults/), signoff/ (configuration, locked limits, pending),
-docs/ (design notes, review table, tuning record, attempts).
+docs/ (design notes, review table, tuning record).
