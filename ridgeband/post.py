@@ -47,11 +47,14 @@ def noise_figures(folder):
     return {"nf_140_db": float(np.interp(F0, f, nf))}
 
 
+CM_PAIRS = ("11", "22", "33", "13")          # base stage, collector stage (benches/cmstab_pairs.inc)
+CM_TAGS = ("trim", "code0", "code31")
+
+
 def cmstab_figures(folder):
-    files = sorted(Path(folder).glob("cm_*.raw"))
-    if not files:
-        raise FileNotFoundError(f"{folder}: the deck wrote no cm_*.raw file")
-    worst = min(rf.mu_min(*rf.sparams_from_plot(raw.read_raw(path)[-1]))[1] for path in files)
+    """The least mu over every file the cmstab deck must write; a missing one raises."""
+    worst = min(rf.mu_min(*rf.sparams_from_plot(_plot(folder, f"cm_s{pair}_{tag}.raw")))[1]
+                for pair in CM_PAIRS for tag in CM_TAGS)
     return {"mu_cm_min": worst}
 
 

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ridgeband import raw
+from ridgeband import raw, rf
 from tune import kit
 
 ROOT = kit.ROOT
@@ -61,12 +61,10 @@ def deck(corner, kind, n_inst, points, f1=100e9, f2=200e9):
 def load(path):
     """(f, S (F,2,2) at 100 Ohm, Cy (F,2,2) in A^2/Hz, NFmin dB, Zopt Ohm) from a stage run's raw file."""
     p = raw.read_raw(path)[-1]
-    f = np.real(p["frequency"])
-    s = np.empty((f.size, 2, 2), dtype=complex)
+    f, s = rf.sparams_from_plot(p)
     cy = np.empty((f.size, 2, 2), dtype=complex)
     for i in (1, 2):
         for j in (1, 2):
-            s[:, i - 1, j - 1] = p[f"s_{i}_{j}"]
             cy[:, i - 1, j - 1] = p[f"i(cy_{i}_{j})"]
     sopt = p["sopt"]
     return f, s, cy, np.real(p["nfmin"]), 100 * (1 + sopt) / (1 - sopt)
