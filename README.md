@@ -19,10 +19,8 @@ against a replica, a 5-bit current DAC and a StrongARM comparator, then raises d
 ## Results
 
 Schematic figures (no block drawn yet), worst over the four corners and the seeded samples, from the
-`signoff run signoff/ridgeband_lna.toml` of the CI run made on a clean clone of commit dcf677f on 2026-12-22. That
-run's verdict was SIGNOFF FAIL on one item only: the pending row p1db_stretch, under which nothing fails (a
-stretch row is printed, not judged); the row has since been folded into the model's pending row, so the
-verdict expected now is SIGNOFF OPEN.
+`signoff run signoff/ridgeband_lna.toml` of the CI run made on a clean clone of commit 9c87660 on 2026-12-22,
+whose verdict was SIGNOFF OPEN (all that failed stands in signoff/pending; .ci/run exit 0).
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -47,7 +45,7 @@ verdict expected now is SIGNOFF OPEN.
 | ratio_error | <= 2 % | 3.45 % | slow_hot sample 2 | open |
 | model, logic and flow rows | | not built | | open |
 
-The signoff run of that CI took 343 s for all benches (8 cores); the whole .ci/run about 6 minutes. One run each,
+The spec checks of that CI's signoff run took 306 s for all benches (8 cores); the whole .ci/run about 6 minutes. One run each,
 by hand: sp ~4 s, noise ~4 s, cmstab ~3 s, replica ~4 s, dac ~16 s, comp ~5 s, wake ~3 min. CI runs: sp, noise, cmstab, wake 4 each;
 cal 32; dac 80; replica 80; comp 120 (30 samples at each corner).
 
