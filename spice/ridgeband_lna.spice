@@ -9,30 +9,60 @@
 * and Q = 20 at 140 GHz in every network.
 .subckt ridgeband_lna RFIN RFOUT VCC VDDL GND EN IBIAS IREF1 IREF2 IREF3
 + D14 D13 D12 D11 D10 D24 D23 D22 D21 D20 D34 D33 D32 D31 D30 H1 H2 H3 CLKC CMP1 CMP2 CMP3
-* ---- RF path
-xbi RFIN b1p b1n vb1 GND balun_in lp=60.6p ls=77.2p
-xs1 b1p b1n c1p c1n vc1 GND lna_stage1
-xt12 c1p c1n cc1 b2p b2n vb2 GND xfmr lp=89.9p ls=24.6p
-xs2 b2p b2n c2p c2n vc2 GND lna_stage
-xt23 c2p c2n cc2 b3p b3n vb3 GND xfmr lp=75.5p ls=37.2p
-xs3 b3p b3n c3p c3n vc3 GND lna_stage
-xbo c3p c3n cc3 RFOUT GND balun_out lp=93.7p ls=25.8p
-* ---- collector and cascode-base feeds, one each per stage
-xcf1 VCC cc1 GND cc_feed
-xcf2 VCC cc2 GND cc_feed
-xcf3 VCC cc3 GND cc_feed
-xvb vcasl VCC GND vcas_bias
-xvf1 vcasl vc1 GND vcas_feed
-xvf2 vcasl vc2 GND vcas_feed
-xvf3 vcasl vc3 GND vcas_feed
+* ---- RF path (each block returns to GND through its own gnd_return: local nets g*)
+xbi RFIN b1p b1n vb1 gbi balun_in lp=60.6p ls=77.2p
+xs1 b1p b1n c1p c1n vc1 gs1 lna_stage1
+xt12 c1p c1n cc1 b2p b2n vb2 gt12 xfmr lp=89.9p ls=24.6p
+xs2 b2p b2n c2p c2n vc2 gs2 lna_stage
+xt23 c2p c2n cc2 b3p b3n vb3 gt23 xfmr lp=75.5p ls=37.2p
+xs3 b3p b3n c3p c3n vc3 gs3 lna_stage
+xbo c3p c3n cc3 RFOUT gbo balun_out lp=93.7p ls=25.8p
+* ---- collector, base and cascode-base feeds, one each per stage
+xcf1 VCC cc1 gcf1 cc_feed
+xcf2 VCC cc2 gcf2 cc_feed
+xcf3 VCC cc3 gcf3 cc_feed
+xbf1 vbr1 vb1 gbf1 bb_feed
+xbf2 vbr2 vb2 gbf2 bb_feed
+xbf3 vbr3 vb3 gbf3 bb_feed
+xvb vcasl VCC gvb vcas_bias
+xvf1 vcasl vc1 gvf1 vcas_feed
+xvf2 vcasl vc2 gvf2 vcas_feed
+xvf3 vcasl vc3 gvf3 vcas_feed
 * ---- bias loops
-xd1 idac1 IBIAS D14 D13 D12 D11 D10 H1 EN VDDL GND bias_dac1
-xd2 idac2 IBIAS D24 D23 D22 D21 D20 H2 EN VDDL GND bias_dac
-xd3 idac3 IBIAS D34 D33 D32 D31 D30 H3 EN VDDL GND bias_dac
-xr1 idac1 vb1 sense1 IREF1 VCC VDDL GND replica1
-xr2 idac2 vb2 sense2 IREF2 VCC VDDL GND replica
-xr3 idac3 vb3 sense3 IREF3 VCC VDDL GND replica
-xc1 IREF1 sense1 CLKC CMP1 VDDL GND strongarm
-xc2 IREF2 sense2 CLKC CMP2 VDDL GND strongarm
-xc3 IREF3 sense3 CLKC CMP3 VDDL GND strongarm
+xd1 idac1 IBIAS D14 D13 D12 D11 D10 H1 EN VDDL gd1 bias_dac1
+xd2 idac2 IBIAS D24 D23 D22 D21 D20 H2 EN VDDL gd2 bias_dac
+xd3 idac3 IBIAS D34 D33 D32 D31 D30 H3 EN VDDL gd3 bias_dac
+xr1 idac1 vbr1 sense1 IREF1 VCC VDDL gr1 replica1
+xr2 idac2 vbr2 sense2 IREF2 VCC VDDL gr2 replica
+xr3 idac3 vbr3 sense3 IREF3 VCC VDDL gr3 replica
+xc1 IREF1 sense1 CLKC CMP1 VDDL gc1 strongarm
+xc2 IREF2 sense2 CLKC CMP2 VDDL gc2 strongarm
+xc3 IREF3 sense3 CLKC CMP3 VDDL gc3 strongarm
+* ---- ground returns, one a block (gnd_return: a few pH of strap and vias)
+xgbi gbi GND gnd_return
+xgs1 gs1 GND gnd_return
+xgt12 gt12 GND gnd_return
+xgs2 gs2 GND gnd_return
+xgt23 gt23 GND gnd_return
+xgs3 gs3 GND gnd_return
+xgbo gbo GND gnd_return
+xgcf1 gcf1 GND gnd_return
+xgcf2 gcf2 GND gnd_return
+xgcf3 gcf3 GND gnd_return
+xgbf1 gbf1 GND gnd_return
+xgbf2 gbf2 GND gnd_return
+xgbf3 gbf3 GND gnd_return
+xgvb gvb GND gnd_return
+xgvf1 gvf1 GND gnd_return
+xgvf2 gvf2 GND gnd_return
+xgvf3 gvf3 GND gnd_return
+xgd1 gd1 GND gnd_return
+xgd2 gd2 GND gnd_return
+xgd3 gd3 GND gnd_return
+xgr1 gr1 GND gnd_return
+xgr2 gr2 GND gnd_return
+xgr3 gr3 GND gnd_return
+xgc1 gc1 GND gnd_return
+xgc2 gc2 GND gnd_return
+xgc3 gc3 GND gnd_return
 .ends ridgeband_lna
