@@ -3,12 +3,14 @@
 #   make test       the measurement and co-simulation tests (pytest)
 #   make demo       the main job: the wake bench at the typical corner, through signoff
 #   make stages     the per-stage runs at tt, slow_hot and fast_cold (tune/stages.py), into build/tune/rec
+#   make tune       the fit of the four networks (tune/fit.py) on per-stage runs at the four corners, into
+#                   build/tune/fit.txt (recorded in docs/tuning.md, failures too)
 ROOT := $(CURDIR)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_stage1 lna_stage bias_dac1 bias_dac replica1 replica strongarm vcas_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test demo stages clean
+.PHONY: all netlists test demo stages tune clean
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -33,6 +35,13 @@ stages: netlists
 	@mkdir -p build/tune/rec
 	for c in $(STAGE_CORNERS); do python3 -m tune.stages $$c build/tune/rec > build/tune/rec/$$c.txt || exit 1; done
 	cat $(STAGE_CORNERS:%=build/tune/rec/%.txt)
+
+TUNE_EVALS := 3000
+TUNE_STARTS := 6
+tune: netlists
+	@mkdir -p build/tune
+	python3 -m tune.fit --evals $(TUNE_EVALS) --starts $(TUNE_STARTS) > build/tune/fit.txt
+	cat build/tune/fit.txt
 
 clean:
 	rm -rf build

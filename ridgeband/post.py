@@ -1,7 +1,8 @@
 """Post scripts of the AC benches: read the raw files that a deck wrote in $SIGNOFF_DIR and print figures.
 
     python3 -m ridgeband.post sp       gain_140_db, bw3db_ghz, s11_max_db at the trim codes; mu_min over the
-                                       trim codes and codes 0 and 31 (1 to 300 GHz)
+                                       trim codes and codes 0 and 31 (1 to 300 GHz); mu_band_min, the same
+                                       over 100 to 200 GHz (a project figure, no locked row)
     python3 -m ridgeband.post noise    nf_140_db, referred to a 290 K source (noiseless source resistor in the deck)
     python3 -m ridgeband.post cmstab   mu_cm_min over every common-mode two-port the deck wrote
 
@@ -17,6 +18,7 @@ import numpy as np
 from . import raw, rf
 
 F0 = 140e9
+BAND = (100e9, 200e9)      # mu_band_min's band (Hz)
 
 
 def _plot(folder, name):
@@ -30,12 +32,17 @@ def sp_figures(folder):
     f, s = rf.sparams_from_plot(_plot(folder, "sp_trim.raw"))
     rf.check_forward(f, s, F0)
     gain = rf.gain_db(s[:, 1, 0])
-    mus = [rf.mu_min(f, s)[1]]
-    for other in ("sp_code0.raw", "sp_code31.raw"):
-        fo, so = rf.sparams_from_plot(_plot(folder, other))
+    mus, band = [], []
+    for fo, so in [(f, s)] + [rf.sparams_from_plot(_plot(folder, other))
+                              for other in ("sp_code0.raw", "sp_code31.raw")]:
         mus.append(rf.mu_min(fo, so)[1])
+        inband = (fo >= BAND[0]) & (fo <= BAND[1])
+        if not np.any(inband):
+            raise ValueError(f"the sweep has no point from {BAND[0]:g} to {BAND[1]:g} Hz")
+        band.append(rf.mu_min(fo[inband], so[inband])[1])
     return {"gain_140_db": rf.value_at(f, gain, F0), "bw3db_ghz": rf.bw3db(f, gain, F0) / 1e9,
-            "s11_max_db": rf.s11_max_db(f, s[:, 0, 0], 130e9, 150e9), "mu_min": min(mus)}
+            "s11_max_db": rf.s11_max_db(f, s[:, 0, 0], 130e9, 150e9), "mu_min": min(mus),
+            "mu_band_min": min(band)}
 
 
 def noise_figures(folder):

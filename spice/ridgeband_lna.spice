@@ -10,13 +10,13 @@
 .subckt ridgeband_lna RFIN RFOUT VCC VDDL GND EN IBIAS IREF1 IREF2 IREF3
 + D14 D13 D12 D11 D10 D24 D23 D22 D21 D20 D34 D33 D32 D31 D30 H1 H2 H3 CLKC CMP1 CMP2 CMP3
 * ---- RF path (each block returns to GND through its own gnd_return: local nets g*)
-xbi RFIN b1p b1n vb1 gbi balun_in lp=60.6p ls=77.2p
+xbi RFIN b1p b1n vb1 gbi balun_in lp=61.4p ls=95.8p k=0.848
 xs1 b1p b1n c1p c1n vc1 gs1 lna_stage1
-xt12 c1p c1n cc1 b2p b2n vb2 gt12 xfmr lp=89.9p ls=24.6p
+xt12 c1p c1n cc1 b2p b2n vb2 gt12 xfmr lp=118.8p ls=39.0p k=0.602
 xs2 b2p b2n c2p c2n vc2 gs2 lna_stage
-xt23 c2p c2n cc2 b3p b3n vb3 gt23 xfmr lp=75.5p ls=37.2p
+xt23 c2p c2n cc2 b3p b3n vb3 gt23 xfmr lp=88.4p ls=15.0p k=0.780
 xs3 b3p b3n c3p c3n vc3 gs3 lna_stage
-xbo c3p c3n cc3 RFOUT gbo balun_out lp=93.7p ls=25.8p
+xbo c3p c3n cc3 RFOUT gbo balun_out lp=169.2p ls=51.0p k=0.783
 * ---- collector, base and cascode-base feeds, one each per stage
 xcf1 VCC cc1 gcf1 cc_feed
 xcf2 VCC cc2 gcf2 cc_feed

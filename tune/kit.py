@@ -9,6 +9,7 @@ import os
 import shutil
 import subprocess
 import tomllib
+from functools import lru_cache
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +17,7 @@ MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 
+@lru_cache(maxsize=None)
 def corners():
     """name -> corner table, from signoff/ridgeband_lna.limits.toml."""
     data = tomllib.loads((ROOT / "signoff/ridgeband_lna.limits.toml").read_text())

@@ -33,7 +33,7 @@ def ptat(corner):
     return (kit.corners()[corner]["temp"] + 273.15) / T_NOM
 
 
-def deck(corner, kind, n_inst, points, f1=100e9, f2=200e9):
+def deck(corner, kind, n_inst, points, f1=100e9, f2=200e9, step=1e9):
     """points: [(tag, current per instance in A, VCC - VCAS in V)]; writes st_<tag>.raw per point."""
     vdd = kit.corners()[corner]["vdd"]
     lines = [kit.header(corner).rstrip(), f".include {ROOT}/build/xschem/{kind}.spice",
@@ -52,7 +52,7 @@ def deck(corner, kind, n_inst, points, f1=100e9, f2=200e9):
                   f"  let vbv = vbv + ({target} - itot) * {rt * 1.1:.6g}", "  setplot const",
                   "  let k = k + 1", "end", "alter vb dc = $&vbv", "op",
                   f"print -i(vcc) v(vbn) v(xs.e) v(xs.xp) > bias_{tag}.txt",
-                  f"sp lin {int(round((f2 - f1) / 1e9)) + 1} {f1:g} {f2:g} 1",
+                  f"sp lin {int(round((f2 - f1) / step)) + 1} {f1:g} {f2:g} 1",
                   f"write st_{tag}.raw all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -80,8 +80,9 @@ def mag_db(s):
     return 10 * np.log10(g), k
 
 
-def run(corner, kind, points, out):
-    kit.run(deck(corner, kind, KINDS[kind], points), out, f"stages_{kind}")
+def run(corner, kind, points, out, **sweep):
+    """Run the points (deck's) and load each; sweep: f1, f2, step of the deck."""
+    kit.run(deck(corner, kind, KINDS[kind], points, **sweep), out, f"stages_{kind}")
     return {tag: load(Path(out) / f"st_{tag}.raw") for tag, _, _ in points}
 
 
