@@ -1,12 +1,14 @@
 * ridgeband_lna: the whole IP, hand-written chain of its leaf cells.
 * Signal path: RFIN (50 Ohm) - balun_in - stage 1 - xfmr12 - stage 2 - xfmr23 - stage 3 - balun_out - RFOUT (50 Ohm).
 * Each stage's base bias enters through its input winding's centre tap and its collector supply through its
-* output winding's centre tap (own cc_feed each), so no blocking capacitor sits in the signal path.
+* output winding's centre tap (own bb_feed and cc_feed each), so no blocking capacitor sits in the signal path.
 * Each stage has its own bias loop: bias_dac -> replica (mirror, Q_ref, R_feed, Q_rep, R_sense, R_ref) -> strongarm.
 * Port order: RF, supplies, enable and references, the codes (D1 = stage 1, MSB first), half cells, comparator
 * clock, comparator decisions.
-* Winding inductances (differential, pH) from the per-stage tuning run recorded in the design notes; k = 0.70
-* and Q = 20 at 140 GHz in every network.
+* Networks (lp, ls in pH, k stated per instance, Q = 20 at 140 GHz in every winding): the fit of `make tune`
+* (tune/fit.py), recorded with its run in docs/tuning.md ("The fit of the four networks"): slow_hot gain with stage 1
+* noise-matched, S11, bandwidth and fast_cold stability held by penalties; bias as the IP runs it (PTAT reference,
+* VCAS 60 mV under VCC). Every k lies in the stated 0.6 to 0.85 of stacked top-metal windings.
 .subckt ridgeband_lna RFIN RFOUT VCC VDDL GND EN IBIAS IREF1 IREF2 IREF3
 + D14 D13 D12 D11 D10 D24 D23 D22 D21 D20 D34 D33 D32 D31 D30 H1 H2 H3 CLKC CMP1 CMP2 CMP3
 * ---- RF path (each block returns to GND through its own gnd_return: local nets g*)

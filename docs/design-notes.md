@@ -60,8 +60,9 @@ Each design failure met, with its cause and fix. Figures name the run that made 
 - **A cell's ground pin named GND is ground itself.** ngspice ties every node named GND to node 0, a subcircuit
   port named GND included (a two-line test deck, 2026-12-22: a 1 Ohm resistor from a port named GND to 0 carried
   no current). So a cell's ground current cannot be read at its pin, and a ground return of its own (design
-  review, R13) cannot be put in series with it, while the cells call that pin GND. tune/stages.py reads the stage
-  current at the collector supply instead; the returns wait for the ground pin to be renamed in every cell.
+  review, R13) cannot be put in series with it, while the cells call that pin GND. Fix: every cell's ground pin
+  (xschem cells and the lumped SPICE cells) is VSS, and the chain joins each block's VSS to GND through a
+  gnd_return of its own.
 - **Loop variables lost after `sp`** in the first cmstab deck: each `sp` makes a new current plot, and a `let`
   vector of the control loop made in the previous plot was no longer found. Fix: `setplot const` before each
   `let`, so the loop's vectors live in the constants plot.
@@ -74,3 +75,17 @@ Each design failure met, with its cause and fix. Figures name the run that made 
   VCAS damping rppd shorted (0.01 Ohm, in both stage cells; tt and fast_cold) gave the same figure, so the bench has not yet been shown to fail a
   real slip in the feeds; the planted fault that must fail it stays in signoff/pending.
 
+- **The ground returns made the stages' common mode oscillate.** With a 5 pH return per block (R13) and the
+  refitted networks, the cmstab bench gave mu_cm_min 0.693 at fast_cold (stage 1's base-collector pair, code 31,
+  224 GHz; hand run, build/sim_cm), and the sp bench's S11 rose to +5.1 dB at 222 GHz (mu_min -0.93; a first fit's
+  networks). Cause: the CB bases' decoupling (2 x cap_cmim 15 x 15 um at VC) returns through the stage's few pH,
+  so above their 86 GHz series resonance the CB bases see an inductance in common mode, and the cascode's common
+  mode has a negative resistance at the collectors. Scratch runs of code 31 at fast_cold (150-300 GHz): all
+  returns ideal, mu_cm 1.18; only the stages' returns ideal, 1.29; the passives' or VCAS feeds' returns ideal,
+  no better. Fix: the decoupling damped, each cap in series with a 12.6 Ohm rppd (RDD0, RDD1 in both stage
+  cells; 3 Ohm gave 0.89, 6 Ohm 1.03, 12 Ohm 1.16 in the scratch runs): cmstab fast_cold 1.091, sp fast_cold
+  mu_min 1.088 (hand runs); the differential gain does not see VC (slow_hot 16.98 dB before and after).
+- **A fit judged only from 100 to 200 GHz was unstable out of band.** The first fit (per-stage runs 100-200 GHz)
+  gave networks whose chain had S11 +5.1 dB at 222 GHz at fast_cold, code 31 (sp bench, hand run). Fix: the
+  per-stage runs now sweep 20-300 GHz and the fit penalises mu under 1.04 anywhere in that span (the networks'
+  own low-frequency floor is about 1.05); the common-mode part of that instability needed the fix above.
