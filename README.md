@@ -46,7 +46,7 @@ whose verdict was SIGNOFF OPEN (all that failed stands in signoff/pending; .ci/r
 | model, logic and flow rows | | not built | | open |
 
 The spec checks of that CI's signoff run took 306 s for all benches (8 cores); the whole .ci/run about 6 minutes. One run each,
-by hand: sp ~4 s, noise ~4 s, cmstab ~3 s, replica ~4 s, dac ~16 s, comp ~5 s, wake ~3 min. CI runs: sp, noise, cmstab, wake 4 each;
+by hand: sp ~4 s, noise ~4 s, cmstab ~6 s, replica ~4 s, dac ~16 s, comp ~5 s, wake ~3 min. CI runs: sp, noise, cmstab, wake 4 each;
 cal 32; dac 80; replica 80; comp 120 (30 samples at each corner).
 
 ## Set-up
