@@ -68,9 +68,48 @@ Each design failure met, with its cause and fix. Figures name the run that made 
 
 ## Common-mode stability
 
-- **Where the cmstab minimum sits.** mu_cm_min is 1.0727 at tt, slow_hot, slow_cold and fast_cold (hand runs of
-  the cmstab bench, 2026-12-22) and at every code; the least mu is the low-frequency floor of the collector
-  pairs' port, which sees cc_feed's 1.2 Ohm route to VCC, not a peak in the band. A scratch copy with the stage's
-  VCAS damping rppd shorted (0.01 Ohm, in both stage cells; tt and fast_cold) gave the same figure, so the bench has not yet been shown to fail a
-  real slip in the feeds; the planted fault that must fail it stays in signoff/pending.
+- **Where the cmstab minimum sits: the collector port's own floor, not the bench.** Below ~1 GHz each two-port is
+  unilateral (|S12| 2e-7 at 0.1 GHz), and with S12 = 0 mu is exactly 1/|S22|. The collector pairs' port sees
+  about 2 Ohm (Z22 2.17 - j0.08 Ohm at 0.1 GHz, stage 2: cc_feed's 1.2 Ohm route and the winding halves to VCC),
+  so |S22| = 0.917 and mu_cm_min = 1.0908 at tt, slow_hot, slow_cold and fast_cold, every code (cmstab, after the
+  networks' refit; 1.0727 before the base feeds and ground returns of the design review's R13, 1.0846 between).
+  The couplers and their 10 nF DC blocks are lossless and do not set it. The floor cannot hide a failure (a port
+  with a negative resistance reads |S22| > 1 and mu < 1 wherever it sits), but it caps the figure, so
+  mu_cm_min shows no margin. Read from the run's raw files, the least mu above 5 GHz is 1.126 at tt (5 GHz, the
+  floor's shoulder) and 1.108 at fast_cold (279 GHz, stage 1's own pair, code 31).
+- **fast_cold oscillated in common mode once every block had its own ground return (R13).** On the networks
+  before the refit, cmstab at fast_cold gave mu_cm_min -0.625 (stage-1 bases to stage-3 collectors, code 31,
+  223.9 GHz; every pair and code under 1 at 224-231 GHz) and the sp bench's mu_min 0.710 (code 31, 237 GHz);
+  tt, slow_hot and slow_cold held 1.0846. Stage 3's base pair read |S11| 1.05 at 231 GHz, stage 1's collector
+  pair |S22| 3.55 at 225 GHz. The stages' own straps sit in the common-mode loop (scratch copies of the fast_cold
+  run, 150-300 GHz: with the three stages' returns at 20 mOhm the least mu was 1.178). Fix taken: RDD, a damping
+  rppd in series with each CB-base decoupling cap (stage cells). A second cure found on the same scratch copies,
+  not taken: the base feeds' decoupling returned on their stage's local ground (gs1..gs3) instead of a strap of
+  their own, 1.170 (and sp mu_min 1.0438 at fast_cold on the whole bench); with both, leaving RDD out no longer
+  fails (1.0908 at fast_cold), so the planted fault below would then need another target.
+- **Which slips in the feeds cm_stability feels** (scratch copies of the cmstab run after the refit, 200 points a
+  decade; least mu over pairs and codes; 1.091 is the floor above; the 1.2 um cap_cmim lies outside the kit's
+  7-75 um range and stands for a tap cap of ~2 fF):
 
+  | slip | tt | fast_cold |
+  |---|---|---|
+  | none | 1.091 | 1.091 |
+  | RDD left out of both stage cells | 1.081 (254 GHz) | -1.77 (214 GHz) |
+  | RDD left out of lna_stage1 only | 1.091 | 0.882 (275 GHz) |
+  | RDD left out of lna_stage only | 1.081 (254 GHz) | 0.844 (221 GHz) |
+  | stage's series VCAS rppd (RCD) shorted, both cells | 1.091 | 1.091 |
+  | VCAS decoupling caps a tenth (2 x 4.74 um) | 1.091 | 1.091 |
+  | bb_feed damped branch left out | 1.091 | 0.873 (214 GHz) |
+  | bb_feed damping rppd left out (cap to VSS) | 1.091 | -1.72 (202 GHz) |
+  | bb_feed tap cap 1.2 um for 12 um | 1.091 | 1.091 |
+  | cc_feed damped branch left out | 1.035 (62 GHz) | 0.606 (207 GHz) |
+  | cc_feed damping rppd left out (cap to VSS) | 1.043 (27 GHz) | 0.904 (195 GHz) |
+  | cc_feed tap cap 1.2 um for 12 um | 1.091 | 1.091 |
+
+  The series VCAS rppd and the decoupling caps' size do not move the figure; the damping rppd of each decoupling
+  around the stages' common mode does, and leaving one out fails the row at fast_cold only. Planted faults (tests/faults): stage_cb_damping_left_out (RDD out
+  of both stage cells) and base_feed_damping_left_out (bb_feed's XRd out); on the patched copies cmstab gives
+  -1.77 and -1.72 at fast_cold, and meets the row at tt, slow_hot and slow_cold.
+- **The sweep stepped over the peak.** At 40 points a decade (6%, 13 GHz at 225 GHz) the least mu with RDD left
+  out read 0.69 at fast_cold, and -1.77 at 200 points a decade (scratch copies). Fix: the bench sweeps 200 points
+  a decade (1.2%), ~6 s a run by hand.
