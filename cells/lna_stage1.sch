@@ -132,7 +132,7 @@ C {lab_pin.sym} 1520 170 0 0 {name=l192 sig_type=std_logic lab=VCD1}
 C {lab_pin.sym} 1520 230 0 0 {name=l193 sig_type=std_logic lab=VSS}
 T {RDD: rppd w 20 um l 0.7 um, 12.6 Ohm each (res_typ, by .op): 6.3 Ohm in all. The stage returns to ground through a few pH;} 1400 270 0 0 0.2 0.2 {}
 T {with a lossless decoupling the CB bases' common mode sees that inductance and the stage's common mode oscillates} 1400 290 0 0 0.2 0.2 {}
-T {(cmstab fast_cold code 31: mu_cm 0.78 at 222 GHz without RDD; 1.16 with 12 Ohm in each branch). The differential mode does not see VC.} 1400 310 0 0 0.2 0.2 {}
+T {(cmstab fast_cold code 31, hand runs: mu_cm -1.77 at 214 GHz without RDD; 1.09 with it). The differential mode does not see VC.} 1400 310 0 0 0.2 0.2 {}
 C {capa.sym} 1700 50 0 0 {name=CWE value=8f}
 C {lab_pin.sym} 1700 20 0 0 {name=l79 sig_type=std_logic lab=E}
 C {lab_pin.sym} 1700 80 0 0 {name=l80 sig_type=std_logic lab=VSS}
