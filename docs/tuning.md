@@ -23,6 +23,20 @@ What they show:
 - At fast_cold K falls below 1 from 1.0 mA an instance (27 C value; x 0.91 there): 0.98; at 0.8 mA it is 1.10.
 - Stage 1's noise optimum at tt is about 88 + j67 Ohm differential (NFmin 4.8 dB).
 
+Choices taken from these tables (the design review's R12):
+- **Bias density: 1.0 mA an instance at 27 C in every stage** (8, 10, 10 mA). At slow_hot it sits on the flat top
+  of MAG (8.82 dB; 8.71 at 0.8 mA, 8.55 at 1.2 mA, 27 C values); more current buys nothing there and costs power
+  and stability at fast_cold. Stage 1 keeps the same density: its NFmin at slow_hot rises only from 6.72 to 6.94 dB
+  between 0.8 and 1.0 mA, while its MAG sets the noise of what follows.
+- **A PTAT reference** (IREF and IBIAS proportional to absolute temperature; the README states that the IP
+  expects it). At slow_hot it raises the current by 19% to the flat top's centre (1.19 mA an instance, the table's
+  1.0 row: 8.82 dB; a constant 1.0 mA lies between the 0.8 row, 0.95 mA there, 8.71 dB, and the 1.0 row: about 0.1 dB a
+  stage less), and at fast_cold it
+  lowers it by 9%, where K is 0.98 at the 1.0 row and 1.10 at 0.8: the fast corner's excess gain shrinks where
+  it threatens stability. The power row is at tt, where the reference is unchanged.
+- **VCAS 60 mV under VCC** (vcas_bias): 0.45 dB a stage at slow_hot against the first cut's 0.16 V
+  (8.82 against 8.37 dB), and within the 0.05-0.10 V rows at every corner.
+
 ### tt
 
 ```
