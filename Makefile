@@ -5,12 +5,14 @@
 #   make stages     the per-stage runs at tt, slow_hot and fast_cold (tune/stages.py), into build/tune/rec
 #   make tune       the fit of the four networks (tune/fit.py) on per-stage runs at the four corners, into
 #                   build/tune/fit.txt (recorded in docs/tuning.md, failures too)
+#   make crossings  each block's shortest bench at the crossings of tune/crossings.toml (outside CI), nominal
+#                   sample, into build/crossings (recorded in docs/crossings.md)
 ROOT := $(CURDIR)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_stage1 lna_stage bias_dac1 bias_dac replica1 replica strongarm vcas_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test demo stages tune clean
+.PHONY: all netlists test demo stages tune crossings clean
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -42,6 +44,16 @@ tune: netlists
 	@mkdir -p build/tune
 	python3 -m tune.fit --evals $(TUNE_EVALS) --starts $(TUNE_STARTS) > build/tune/fit.txt
 	cat build/tune/fit.txt
+
+CROSS_CORNERS := x_slow_cold_high x_fast_hot_low x_mixed_low_high x_mixed_high_low x_passives_fast x_passives_slow
+CROSS_BENCHES := sp cmstab dac replica comp wake
+crossings: all
+	@mkdir -p build/crossings
+	for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do \
+	  signoff sim tune/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$$c-$$b \
+	    > build/crossings/$$c-$$b.txt 2>&1 || echo "$$c $$b: signoff sim exit $$?" >> build/crossings/$$c-$$b.txt; \
+	done; done
+	grep -h "^[a-z]* x_" build/crossings/*.txt
 
 clean:
 	rm -rf build
