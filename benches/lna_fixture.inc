@@ -1,17 +1,19 @@
 * lna_fixture.inc: the DC surroundings of ridgeband_lna shared by the AC benches (sp, noise, cmstab).
-* Supplies {vdd} and {vddl} come from the corner. References through real source impedances:
-* IBIAS 150 uA (50 uA for each of the three DACs) and I_REF 2 mA per stage, each a current source with
-* 100 kOhm beside it; codes, half cells and enable from 100 Ohm sources at vddl levels; comparator clock held low.
-* Stage current targets: N * I_REF with N = 4 (stage 1) and 5 (stages 2, 3): 8, 10, 10 mA.
+* Supplies {vdd} and {vddl} come from the corner. References through real source impedances, each a current
+* source with 100 kOhm beside it, proportional to absolute temperature as the IP expects (a constant-gm reference):
+* I(T) = I(27 C) (T + 273.15) / 300.15, +19.3% at 85 C, -9.0% at 0 C (B-sources on temper, which signoff's .temp sets).
+* IBIAS 150 uA at 27 C (50 uA for each of the three DACs); I_REF 1 mA (stage 1) and 1.25 mA (stages 2, 3) at 27 C.
+* Codes, half cells and enable from 100 Ohm sources at vddl levels; comparator clock held low.
+* Stage current targets: 8 I_REF (replica N = 2, R_ref = 4 R_sense): 8, 10, 10 mA at 27 C.
 vcc VCC 0 {vdd}
 vddl VDDL 0 {vddl}
-ibias VDDL IBIAS 150u
+bibias VDDL IBIAS I = 150u * (temper + 273.15) / 300.15
 rbias VDDL IBIAS 100k
-iref1 IREF1 0 2m
+biref1 IREF1 0 I = 1m * (temper + 273.15) / 300.15
 rref1 IREF1 0 100k
-iref2 IREF2 0 2m
+biref2 IREF2 0 I = 1.25m * (temper + 273.15) / 300.15
 rref2 IREF2 0 100k
-iref3 IREF3 0 2m
+biref3 IREF3 0 I = 1.25m * (temper + 273.15) / 300.15
 rref3 IREF3 0 100k
 ven ens 0 {vddl}
 ren ens EN 100
