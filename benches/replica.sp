@@ -2,8 +2,9 @@
 * |I_core / (N I_replica) - 1| over the stages, in percent. I_core: the summed collector current of the stage's
 * common-emitter devices (8, 10, 10 instances); I_replica: the summed collector current of its replica (4, 5, 5
 * instances); N = 2. References: the fixture's, proportional to absolute temperature.
-* Also printed (not figures): each stage's Q1 and Q_rep collector-emitter voltages (their tracking, design review R6)
-* and the sense drop at the trim codes.
+* Also printed (not figures): each stage's signed error s1..s3 (%), Q1's and Q_rep's collector-emitter voltages
+* (their tracking, design review R6), the sense drop, the cascode base line's distance under VCC (vcas_drop) and
+* Q2's collector-emitter voltage (vce_q2_k, at most 1.6 V).
 .include benches/lna_fixture.inc
 .include spice/ridgeband_lna.spice
 vp1 RFIN 0 dc 0
@@ -15,13 +16,16 @@ echo "trim_codes $&c1 $&c2 $&c3"
 op
 let icore1 = @q.xdut.xs1.xq1p0.qnpn13g2[ic] + @q.xdut.xs1.xq1p1.qnpn13g2[ic] + @q.xdut.xs1.xq1p2.qnpn13g2[ic] + @q.xdut.xs1.xq1p3.qnpn13g2[ic] + @q.xdut.xs1.xq1n0.qnpn13g2[ic] + @q.xdut.xs1.xq1n1.qnpn13g2[ic] + @q.xdut.xs1.xq1n2.qnpn13g2[ic] + @q.xdut.xs1.xq1n3.qnpn13g2[ic]
 let irep1 = @q.xdut.xr1.xqrep0.qnpn13g2[ic] + @q.xdut.xr1.xqrep1.qnpn13g2[ic] + @q.xdut.xr1.xqrep2.qnpn13g2[ic] + @q.xdut.xr1.xqrep3.qnpn13g2[ic]
-let e1 = 100 * abs(icore1 / (2 * irep1) - 1)
+let s1 = 100 * (icore1 / (2 * irep1) - 1)
+let e1 = abs(s1)
 let icore2 = @q.xdut.xs2.xq1p0.qnpn13g2[ic] + @q.xdut.xs2.xq1p1.qnpn13g2[ic] + @q.xdut.xs2.xq1p2.qnpn13g2[ic] + @q.xdut.xs2.xq1p3.qnpn13g2[ic] + @q.xdut.xs2.xq1p4.qnpn13g2[ic] + @q.xdut.xs2.xq1n0.qnpn13g2[ic] + @q.xdut.xs2.xq1n1.qnpn13g2[ic] + @q.xdut.xs2.xq1n2.qnpn13g2[ic] + @q.xdut.xs2.xq1n3.qnpn13g2[ic] + @q.xdut.xs2.xq1n4.qnpn13g2[ic]
 let irep2 = @q.xdut.xr2.xqrep0.qnpn13g2[ic] + @q.xdut.xr2.xqrep1.qnpn13g2[ic] + @q.xdut.xr2.xqrep2.qnpn13g2[ic] + @q.xdut.xr2.xqrep3.qnpn13g2[ic] + @q.xdut.xr2.xqrep4.qnpn13g2[ic]
-let e2 = 100 * abs(icore2 / (2 * irep2) - 1)
+let s2 = 100 * (icore2 / (2 * irep2) - 1)
+let e2 = abs(s2)
 let icore3 = @q.xdut.xs3.xq1p0.qnpn13g2[ic] + @q.xdut.xs3.xq1p1.qnpn13g2[ic] + @q.xdut.xs3.xq1p2.qnpn13g2[ic] + @q.xdut.xs3.xq1p3.qnpn13g2[ic] + @q.xdut.xs3.xq1p4.qnpn13g2[ic] + @q.xdut.xs3.xq1n0.qnpn13g2[ic] + @q.xdut.xs3.xq1n1.qnpn13g2[ic] + @q.xdut.xs3.xq1n2.qnpn13g2[ic] + @q.xdut.xs3.xq1n3.qnpn13g2[ic] + @q.xdut.xs3.xq1n4.qnpn13g2[ic]
 let irep3 = @q.xdut.xr3.xqrep0.qnpn13g2[ic] + @q.xdut.xr3.xqrep1.qnpn13g2[ic] + @q.xdut.xr3.xqrep2.qnpn13g2[ic] + @q.xdut.xr3.xqrep3.qnpn13g2[ic] + @q.xdut.xr3.xqrep4.qnpn13g2[ic]
-let e3 = 100 * abs(icore3 / (2 * irep3) - 1)
+let s3 = 100 * (icore3 / (2 * irep3) - 1)
+let e3 = abs(s3)
 let ratio_err = e1
 if e2 > ratio_err
   let ratio_err = e2
@@ -30,15 +34,19 @@ if e3 > ratio_err
   let ratio_err = e3
 end
 let vce_q1_1 = v(xdut.xs1.xp) - v(xdut.xs1.e)
-let vce_rep1 = v(xdut.sense1) - v(xdut.xr1.erep)
+let vce_rep1 = v(xdut.xr1.sc) - v(xdut.xr1.erep)
 let vce_q1_2 = v(xdut.xs2.xp) - v(xdut.xs2.e)
-let vce_rep2 = v(xdut.sense2) - v(xdut.xr2.erep)
+let vce_rep2 = v(xdut.xr2.sc) - v(xdut.xr2.erep)
 let vce_q1_3 = v(xdut.xs3.xp) - v(xdut.xs3.e)
-let vce_rep3 = v(xdut.sense3) - v(xdut.xr3.erep)
+let vce_rep3 = v(xdut.xr3.sc) - v(xdut.xr3.erep)
 let drop1 = v(vddl) - v(xdut.sense1)
 let drop2 = v(vddl) - v(xdut.sense2)
 let drop3 = v(vddl) - v(xdut.sense3)
-print icore1 icore2 icore3 irep1 irep2 irep3 e1 e2 e3
+let vcas_drop = v(vcc) - v(xdut.vcasl)
+let vce_q2_1 = v(xdut.cc1) - v(xdut.xs1.xp)
+let vce_q2_3 = v(xdut.cc3) - v(xdut.xs3.xp)
+print icore1 icore2 icore3 irep1 irep2 irep3 s1 s2 s3
+print vcas_drop vce_q2_1 vce_q2_3
 print vce_q1_1 vce_rep1 vce_q1_2 vce_rep2 vce_q1_3 vce_rep3
 print drop1 drop2 drop3
 echo "ratio_err_pct = $&ratio_err"
