@@ -1,33 +1,34 @@
-* dac: bias_dac1 over all 32 codes with the half cell on, loaded by its mirror and Q_ref.
-* Load (until the replica cell exists, built here from kit devices the same way): OUT is the drain of a
-* diode-connected sg13_hv_pmos (W 160u L 0.5u: at W 20u the 0.65 mA of code 31 pulls OUT down to 0.37 V at tt,
-* collapsing the cascodes) on VCC = {vdd}; its mirror twin feeds a diode-connected npn13G2 (Q_ref)
-* whose rppd emitter resistor drops ~0.3 V at mid-scale. IBIAS: 50 uA from VCC through a 10 MOhm source impedance.
+* dac: bias_dac1 over all 32 codes with the half cell on, loaded by its replica cell (replica1: the hv PMOS mirror,
+* Q_ref and R_feed), whose VB feeds stage 1's bases (lna_stage1 through its base feed bb_feed; collectors on VCC
+* through cc_feed, cascode bases from vcas_bias through vcas_feed), so Q_ref carries I_dac less the real base currents.
+* References as the IP expects them, proportional to absolute temperature (a constant-gm reference):
+* I(T) = I(27 C) (T + 273.15) / 300.15: IBIAS 50 uA at 27 C from VDDL with 300 kOhm beside it (one DAC's third of
+* the fixture's 150 uA and 100 kOhm), IREF1 1 mA at 27 C into replica1's REF with 100 kOhm beside it, as
+* benches/lna_fixture.inc draws them.
 * D4..D0, H, EN: from sources through 1 kOhm into kit sg13g2_buf_1 gates on VDDL (the logic's output stage).
-* Each code is one .op (a fresh operating point after reset); I_out is read on the 0 V meter in the OUT lead.
+* Codes 0 to 31 in turn, each one .op started from the last code's solution (the code sources are altered, not
+* re-parsed: a fresh start failed to converge at code 31 at slow_hot, where the replica saturates); I_out is read on
+* the 0 V meter in the OUT lead.
 * span_pct = 100 (I31 - I0)/(I31 + I0); lsb_pct = 100 ((I31 - I0)/31) / ((I31 + I0)/2), half cell on.
 * Compliance: at code 31 the bench prints the smallest lv unit drain voltage and hv cascode Vds (slow_cold is the
-* corner that shows it). vdd and vddl come from the corner.
-
-.param c0 = 0
-.param c1 = 0
-.param c2 = 0
-.param c3 = 0
-.param c4 = 0
+* corner that shows it). Also printed: stage 1's current at codes 0 and 31 against its target 8 I_REF (the reach).
+* vdd and vddl come from the corner.
 
 VCC vcc 0 {vdd}
 VDDL vddl 0 {vddl}
 
-* bias current into IBIAS through a real source impedance
-IB vcc ibias 50u
-RB vcc ibias 10meg
+* bias and reference currents through real source impedances, PTAT
+bibias vddl ibias I = 50u * (temper + 273.15) / 300.15
+rbias vddl ibias 300k
+biref1 ref 0 I = 1m * (temper + 273.15) / 300.15
+rref1 ref 0 100k
 
 * logic inputs: sources through 1 kOhm into kit buffers on VDDL
-VD0 d0s 0 {c0*vddl}
-VD1 d1s 0 {c1*vddl}
-VD2 d2s 0 {c2*vddl}
-VD3 d3s 0 {c3*vddl}
-VD4 d4s 0 {c4*vddl}
+VD0 d0s 0 0
+VD1 d1s 0 0
+VD2 d2s 0 0
+VD3 d3s 0 0
+VD4 d4s 0 0
 VH hs 0 {vddl}
 VEN ens 0 {vddl}
 RD0 d0s d0i 1k
@@ -47,17 +48,23 @@ xbe en eni vddl 0 sg13g2_buf_1
 
 xdut out ibias d4 d3 d2 d1 d0 h en vddl 0 bias_dac1
 
-* load: hv PMOS mirror on VCC into Q_ref (diode-connected npn13G2) over an rppd emitter resistor (~600 Ohm)
+* load: the replica cell and, on its VB, stage 1 (base current), with the feeds of the chain
 VM pd out 0
-XMPD pd pd vcc vcc sg13_hv_pmos w=160u l=0.5u ng=16 m=1
-XMPM qc pd vcc vcc sg13_hv_pmos w=160u l=0.5u ng=16 m=1
-XQ qc qc qe 0 npn13G2 Nx=1
-XRE qe 0 0 rppd w=2e-6 l=3.6e-6 m=1 b=0
+xrep pd vb sense ref vcc vddl 0 replica1
+xbf vb vbt 0 bb_feed
+xst vbt vbt c1 c1 vc1 0 lna_stage1
+xcf vcc c1 0 cc_feed
+xvb vcasl vcc en 0 vcas_bias
+xvf vcasl vc1 0 vcas_feed
 
 .control
 set num_threads=1
-save i(vm) v(out) v(qe) v(xdut.s4) v(xdut.s3) v(xdut.sbase) v(xdut.s0) v(xdut.sh)
+save v(vddl) i(vm) v(out) v(xrep.eref) v(xdut.s4) v(xdut.s3) v(xdut.sbase) v(xdut.s0) v(xdut.sh) @biref1[i] v(ref)
++ @q.xst.xq1p0.qnpn13g2[ic] @q.xst.xq1p1.qnpn13g2[ic] @q.xst.xq1p2.qnpn13g2[ic] @q.xst.xq1p3.qnpn13g2[ic] @q.xst.xq1n0.qnpn13g2[ic] @q.xst.xq1n1.qnpn13g2[ic] @q.xst.xq1n2.qnpn13g2[ic] @q.xst.xq1n3.qnpn13g2[ic]
+op
+let vddl_now = v(vddl)
 setplot const
+let vddl_v = op1.vddl_now
 let icode = vector(32)
 let k = 0
 let vlvmin = 10
@@ -68,12 +75,16 @@ while k < 32
   let b2 = floor(k/4) - 2*floor(k/8)
   let b3 = floor(k/8) - 2*floor(k/16)
   let b4 = floor(k/16)
-  alterparam c0 = $&b0
-  alterparam c1 = $&b1
-  alterparam c2 = $&b2
-  alterparam c3 = $&b3
-  alterparam c4 = $&b4
-  reset
+  let v0 = b0 * vddl_v
+  alter vd0 dc = $&v0
+  let v1 = b1 * vddl_v
+  alter vd1 dc = $&v1
+  let v2 = b2 * vddl_v
+  alter vd2 dc = $&v2
+  let v3 = b3 * vddl_v
+  alter vd3 dc = $&v3
+  let v4 = b4 * vddl_v
+  alter vd4 dc = $&v4
   op
   let iout = i(vm)
   let vs = vector(5)
@@ -85,11 +96,18 @@ while k < 32
   let slo = vecmin(vs)
   let shi = vecmax(vs)
   let vo = v(out)
-  let ve = v(qe)
+  let ve = v(xrep.eref)
+  let ist = @q.xst.xq1p0.qnpn13g2[ic] + @q.xst.xq1p1.qnpn13g2[ic] + @q.xst.xq1p2.qnpn13g2[ic] + @q.xst.xq1p3.qnpn13g2[ic] + @q.xst.xq1n0.qnpn13g2[ic] + @q.xst.xq1n1.qnpn13g2[ic] + @q.xst.xq1n2.qnpn13g2[ic] + @q.xst.xq1n3.qnpn13g2[ic]
+  let itg = 8 * (@biref1[i] + v(ref) / 100e3)
   set tp = $curplot
   setplot const
   let icode[k] = {$tp}.iout
+  if k = 0
+    let stage_ma_0 = 1000 * {$tp}.ist
+  end
   if k = 31
+    let stage_ma_31 = 1000 * {$tp}.ist
+    let target_ma = 1000 * {$tp}.itg
     let vlvmin = {$tp}.slo
     let vcmin = {$tp}.vo - {$tp}.shi
     let vout31 = {$tp}.vo
@@ -114,6 +132,7 @@ print dnl_max_lsb
 print step_min_lsb
 print vout31
 print vqe31
+print stage_ma_0 stage_ma_31 target_ma
 print vlvmin
 print vcmin
 print span_pct
