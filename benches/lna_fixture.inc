@@ -1,4 +1,5 @@
-* lna_fixture.inc: the DC surroundings of ridgeband_lna shared by the AC benches (sp, noise, cmstab).
+* lna_fixture.inc: the DC surroundings of ridgeband_lna shared by the AC benches (sp, noise, cmstab), the replica bench
+* and the wake bench's final .sp (which also copies the reference lines below into its own transient deck).
 * Supplies {vdd} and {vddl} come from the corner. References through real source impedances, each a current
 * source with 100 kOhm beside it, proportional to absolute temperature as the IP expects (a constant-gm reference):
 * I(T) = I(27 C) (T + 273.15) / 300.15, +19.3% at 85 C, -9.0% at 0 C (B-sources on temper, which signoff's .temp sets).

@@ -6,10 +6,16 @@
 
 Run by signoff as a command bench: it reads $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the
 cells), works in $SIGNOFF_DIR, and exits non-zero when a simulation fails. Figures, printed as "name = number":
-  wake: t_done_ns settle_err_pct gain_tran_db gain_delta_db enables_ok lv_vmax_v power_mw
+  wake: t_done_ns settle_err_pct gain_tran_db gain_delta_db enables_ok lv_vmax_v power_mw, and power_off_mw
+        (both supplies with EN low, a plain extra figure)
   cal:  i_err_pct
+Notes the log keeps: each enable's codes and currents, the device, terminal pair and time of lv_vmax_v, the cascode
+base line's start-up (VCC - VCAS before and after each enable), the disabled supply currents.
+References: IBIAS and IREF1..3 are the AC fixture's own lines (benches/lna_fixture.inc), copied into this deck, so
+both draw the same: proportional to absolute temperature (a constant-gm reference, as the IP expects).
 Stage current: the summed collector current of the stage's common-emitter transistors (Q1), probed on each device.
-Target: N * I_REF (N = 4, 5, 5; R_ref = R_sense), with I_REF the current that the bench draws from the pin.
+Target: 8 I_REF for every stage (replica N = 2 core instances per replica instance, R_ref = 4 R_sense), I_REF being
+the current that the bench draws from the pin (the reference source's own current, read in the run, plus its shunt's).
 The noise of this clocked circuit is not simulated here (ngspice devices are silent in transient).
 """
 
@@ -25,9 +31,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ridgeband import raw, rf, transient  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-N_CORE = (4, 5, 5)           # core instances per side / replica pair: stage current = N * I_REF
-I_REF = 2e-3                 # A, reference current sunk from each IREFk pin
-R_REF_SHUNT = 100e3          # Ohm, the reference source's own impedance
+TARGET_RATIO = 2 * 4         # stage current / I_REF: N (core / replica instances) x R_ref / R_sense
+FIXTURE = ROOT / "benches/lna_fixture.inc"
 F_TONE = 140e9
 TONE_VS = 2e-3               # V, open-circuit amplitude of the 50-Ohm tone source (-50 dBm available)
 CLK_PERIOD = 25e-9
@@ -39,6 +44,7 @@ TIMELINES = {
 }
 STOP = {"wake": 3100.25e-9, "cal": 1150e-9}
 TONE_START = 3100e-9         # wake only: 250 ps of tone at the end; the settled power window ends before it
+OFF_WINDOW = (5e-9, 19e-9)   # EN low from the start (the operating point with EN low), before the first enable
 PROBE_BITS = [f"d{s}_{b}" for s in (1, 2, 3) for b in (4, 3, 2, 1, 0)]
 # logic output -> the IP pin that its kit buffer drives
 BUFFERED = {"done": "DONE", "clkc": "CLKC", "bias_en": "EN", "h1": "H1", "h2": "H2", "h3": "H3"}
@@ -84,13 +90,25 @@ def flatten(subs, model, nodes, path):
 
 
 # ---------------------------------------------------------------------------------------------------- deck
+def references():
+    """The fixture's reference lines (IBIAS, IREF1..3 and the shunt beside each), and the shunts' (equal) resistance."""
+    refs = [l for l in FIXTURE.read_text().split("\n") if re.match(r"(?i)(bibias|rbias|biref[123]|rref[123])\s", l)]
+    names = sorted(l.split()[0].lower() for l in refs)
+    if names != sorted(["bibias", "rbias"] + [f"biref{k}" for k in (1, 2, 3)] + [f"rref{k}" for k in (1, 2, 3)]):
+        fail(f"{FIXTURE} lacks a reference line: {names}")
+    shunts = {float(l.split()[3].lower().replace("k", "e3")) for l in refs if l.lower().startswith(("rref", "rbias"))}
+    if len(shunts) != 1:
+        fail(f"the reference shunts differ: {shunts}")
+    return refs, shunts.pop()
+
+
 def enable_pwl(timeline, vddl):
     points = [(0.0, 0.0)]
     for rise, fall, _ in timeline:
         points += [(rise, 0.0), (rise + 200e-12, vddl)]
         if fall is not None:
             points += [(fall, vddl), (fall + 200e-12, 0.0)]
-    return " ".join(f"{t:.4g} {v:.4g}" for t, v in points)
+    return " ".join(f"{t:.7g} {v:.4g}" for t, v in points)
 
 
 def tone_pwl(start, stop):
@@ -98,7 +116,7 @@ def tone_pwl(start, stop):
     n = int((stop - start) * F_TONE * 48)
     t = start + np.arange(n + 1) / (F_TONE * 48)
     v = TONE_VS * np.sin(2 * np.pi * F_TONE * (t - start))
-    return " ".join(f"{a:.6e} {b:.5e}" for a, b in zip(t, v))
+    return " ".join(f"{a:.10e} {b:.5e}" for a, b in zip(t, v))
 
 
 def deck(mode, vddl, lv_pairs, q1_probes):
@@ -113,10 +131,7 @@ def deck(mode, vddl, lv_pairs, q1_probes):
              f".include {ROOT}/spice/ridgeband_lna.spice",
              f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
              ".options method=gear reltol=1e-4",
-             "vcc VCC 0 {vdd}", "vddl VDDL 0 {vddl}",
-             "ibias VDDL IBIAS 150u", "rbias VDDL IBIAS 100k"]
-    for k in (1, 2, 3):
-        lines += [f"iref{k} IREF{k} 0 {I_REF}", f"rref{k} IREF{k} 0 {R_REF_SHUNT:g}"]
+             "vcc VCC 0 {vdd}", "vddl VDDL 0 {vddl}"] + references()[0]
     # bench clock, reset and enable through 50 Ohm with 200 ps edges
     lines += ["vclk clk_s 0 PULSE(0 {vddl} 5n 200p 200p 12.3n 25n)", "rclk clk_s clk_a 50", "cclk clk_a 0 5f",
               "vrst rst_s 0 PWL(0 0 10n 0 10.2n {vddl})", "rrst rst_s rstn_a 50", "crst rstn_a 0 5f",
@@ -141,14 +156,15 @@ def deck(mode, vddl, lv_pairs, q1_probes):
     lines += ["cdone DONE 0 5f"]
     # RF: 50 Ohm source (the tone) and 50 Ohm load
     if mode == "wake":
-        lines += [f"vtone tone 0 PWL(0 0 {TONE_START:.6e} 0 {tone_pwl(TONE_START, stop)})"]
+        lines += [f"vtone tone 0 PWL(0 0 {tone_pwl(TONE_START, stop)})"]
     else:
         lines += ["vtone tone 0 0"]
     lines += ["rsrc tone RFIN 50", "rload RFOUT 0 50",
               "xdut RFIN RFOUT VCC VDDL 0 EN IBIAS IREF1 IREF2 IREF3",
               "+ D14 D13 D12 D11 D10 D24 D23 D22 D21 D20 D34 D33 D32 D31 D30 H1 H2 H3 CLKC CMP1 CMP2 CMP3 ridgeband_lna"]
     saves = ["v(DONE)", "v(EN)", "v(VDDL)", "v(VCC)", "i(vcc)", "i(vddl)", "v(IREF1)", "v(IREF2)", "v(IREF3)",
-             "v(tone)", "v(RFOUT)"] + [f"v({pin[n]})" for n in PROBE_BITS + ["h1", "h2", "h3"]]
+             "v(tone)", "v(RFOUT)", "v(IBIAS)", "v(xdut.vcasl)", "@bibias[i]"] + [f"@biref{k}[i]" for k in (1, 2, 3)] + \
+            [f"v({pin[n]})" for n in PROBE_BITS + ["h1", "h2", "h3"]]
     saves += [p for probes in q1_probes for p in probes]
     nodes = sorted({n for pair in lv_pairs for n in pair if n != "0"})
     saves += [f"v({n})" for n in nodes]
@@ -156,8 +172,10 @@ def deck(mode, vddl, lv_pairs, q1_probes):
               f"tran 0.1n {stop:.6e} 0 2n", "set filetype=binary"]
     for k, probes in enumerate(q1_probes, 1):
         lines.append(f"let istage{k} = " + " + ".join(probes))
+    lines += [f"let iref{k}_src = @biref{k}[i]" for k in (1, 2, 3)] + ["let ibias_src = @bibias[i]", "let vcas = v(xdut.vcasl)"]
     lines.append("write currents.raw time istage1 istage2 istage3 v(DONE) v(EN) i(vcc) i(vddl) v(VCC) v(VDDL) "
-                 "v(IREF1) v(IREF2) v(IREF3) v(tone) v(RFOUT) " + " ".join(f"v({pin[n]})" for n in PROBE_BITS))
+                 "v(IREF1) v(IREF2) v(IREF3) v(IBIAS) iref1_src iref2_src iref3_src ibias_src vcas v(tone) v(RFOUT) "
+                 + " ".join(f"v({pin[n]})" for n in PROBE_BITS))
     if lv_pairs:
         terms = []
         for i, (a, b) in enumerate(sorted(lv_pairs)):
@@ -165,10 +183,15 @@ def deck(mode, vddl, lv_pairs, q1_probes):
             vb = "0" if b == "0" else f"v({b})"
             lines.append(f"let lvp{i} = vecmax(abs({va} - {vb}))")
             terms.append(f"lvp{i}")
-        lines.append("let lvmax = " + terms[0])
-        for t in terms[1:]:
-            lines.append(f"if {t} > lvmax\n let lvmax = {t}\nend")
-        lines.append("print lvmax")
+        # the worst pair: its index (lvwho) and its waveform (lvwave, written for the time of the maximum)
+        pairs = sorted(lv_pairs)
+        def wave(i):
+            a, b = pairs[i]
+            return f"abs({'0' if a == '0' else f'v({a})'} - {'0' if b == '0' else f'v({b})'})"
+        lines += ["let lvmax = " + terms[0], "let lvwho = 0", f"let lvwave = {wave(0)}"]
+        for i, t in enumerate(terms[1:], 1):
+            lines.append(f"if {t} > lvmax\n let lvmax = {t}\n let lvwho = {i}\n let lvwave = {wave(i)}\nend")
+        lines += ["print lvmax", "print lvwho", "write lvworst.raw lvwave"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -184,13 +207,22 @@ def run_ngspice(path, log):
 
 
 # ---------------------------------------------------------------------------------------------------- measures
+def pick(vec, name):
+    """A vector written by the deck, under its own name or the one ngspice gives a current or a voltage."""
+    for key in (name, f"i({name})", f"v({name})"):
+        if key in vec:
+            return np.real(vec[key])
+    fail(f"no vector {name} in the raw file")
+
+
 def stage_currents(vec):
-    return [np.real(vec[f"istage{k}"]) for k in (1, 2, 3)]
+    return [pick(vec, f"istage{k}") for k in (1, 2, 3)]
 
 
-def targets(vec, i):
-    """N * I_REF per stage, I_REF being the current that the bench draws from the pin at sample i."""
-    return [N_CORE[k - 1] * (I_REF + np.real(vec[f"v(iref{k})"])[i] / R_REF_SHUNT) for k in (1, 2, 3)]
+def targets(vec, i, shunt):
+    """8 I_REF per stage, I_REF being the current that the bench draws from the pin at sample i: the reference
+    source's own (PTAT) current as the run computed it, plus its shunt's."""
+    return [TARGET_RATIO * (pick(vec, f"iref{k}_src")[i] + np.real(vec[f"v(iref{k})"])[i] / shunt) for k in (1, 2, 3)]
 
 
 def crossing(t, y, level, after, rising=True):
@@ -209,6 +241,7 @@ def main(mode):
     texts = [Path(os.environ["SIGNOFF_NETLIST"]).read_text(), (ROOT / "spice/ridgeband_lna.spice").read_text(),
              Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()]
     subs = subcircuits(texts)
+    shunt = references()[1]
     top_nodes = ["RFIN", "RFOUT", "VCC", "VDDL", "0", "EN", "IBIAS", "IREF1", "IREF2", "IREF3"] + \
         [f"D{s}{b}" for s in (1, 2, 3) for b in (4, 3, 2, 1, 0)] + ["H1", "H2", "H3", "CLKC", "CMP1", "CMP2", "CMP3"]
     leaves = list(flatten(subs, "ridgeband_lna", [n.lower() for n in top_nodes], "xdut"))
@@ -219,6 +252,7 @@ def main(mode):
         leaves += list(flatten(subs, "sg13g2_inv_1", [f"cmpb{k}", f"cmp{k}", "vddl", "0"], f"xcb{k}"))
     q1 = {1: [], 2: [], 3: []}
     lv_pairs = set()
+    lv_devices = []               # (instance, model, {terminal: node})
     for inst, model, nodes in leaves:
         m = re.fullmatch(r"xdut\.xs([123])\.(xq1[pn]\d+)", inst)
         if m and model == "npn13g2":
@@ -226,10 +260,12 @@ def main(mode):
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             d, g, s, b = nodes[:4]
             lv_pairs |= {tuple(sorted(p)) for p in ((d, g), (d, s), (d, b), (g, s), (g, b), (s, b)) if p[0] != p[1]}
+            lv_devices.append((inst, model, dict(zip("dgsb", (d, g, s, b)))))
     if not all(q1.values()):
         fail(f"no common-emitter devices found in a stage: {q1}")
     path = folder / f"{mode}.sp"
     path.write_text(deck(mode, vddl, lv_pairs, [q1[k] for k in (1, 2, 3)]))
+    pairs = sorted(lv_pairs)
     out = run_ngspice(path, folder / f"{mode}.ngspice.log")
     vec = raw.read_raw(folder / "currents.raw")[-1].vectors
     vec = {k.lower(): v for k, v in vec.items()}
@@ -256,14 +292,15 @@ def main(mode):
         settled = [float(np.mean(i[hold])) for i in istage]
         at_done = [float(i[i_done]) for i in istage]
         settle.append(transient.settle_err(at_done, settled))
-        tg = targets(vec, i_done)
-        errs = [100 * (a / b - 1) for a, b in zip(at_done, tg)]
+        tg = [float(x) for x in targets(vec, i_done, shunt)]
+        errs = [float(100 * (a / b - 1)) for a, b in zip(at_done, tg)]
         i_err.append(max(abs(e) for e in errs))
         codes = code_at(vec, t, t_up + 1e-9, vddl)
         print(f"note: enable at {rise * 1e9:.0f} ns: done after {(t_up - rise) * 1e9:.1f} ns, codes {codes}, "
               f"stage currents at done {[round(a * 1e3, 3) for a in at_done]} mA, targets "
               f"{[round(b * 1e3, 3) for b in tg]} mA, errors {[round(e, 2) for e in errs]} %")
         ok += all(abs(e) <= 5 for e in errs)
+    vcas_startup(t, vec, mode)
     if mode == "cal":
         print(f"i_err_pct = {i_err[0] if i_err else 1e3:.6g}")
         return
@@ -274,9 +311,11 @@ def main(mode):
     if not m:
         fail("the deck printed no lvmax")
     print(f"lv_vmax_v = {float(m[1]):.6g}")
+    lv_report(folder, out, pairs, lv_devices, float(m[1]))
     window = (t > TONE_START - 150e-9) & (t < TONE_START - 10e-9)
     p = np.real(vec["v(vcc)"]) * -np.real(vec["i(vcc)"]) + np.real(vec["v(vddl)"]) * -np.real(vec["i(vddl)"])
     print(f"power_mw = {1e3 * np.trapezoid(p[window], t[window]) / (t[window][-1] - t[window][0]):.6g}")
+    power_off(t, vec, p)
     a_out = transient.sine_amplitude(t, np.real(vec["v(rfout)"]), F_TONE, t_start=STOP[mode] - 70e-12, t_stop=STOP[mode])
     a_src = transient.sine_amplitude(t, np.real(vec["v(tone)"]), F_TONE, t_start=STOP[mode] - 70e-12, t_stop=STOP[mode])
     g_tran = 20 * np.log10(2 * a_out / a_src)
@@ -286,6 +325,82 @@ def main(mode):
     g_sp = final_codes_sp(folder, codes, vddl)
     print(f"note: .sp at the final codes: {g_sp:.3f} dB at 140 GHz")
     print(f"gain_delta_db = {abs(g_sp - g_tran):.6g}")
+
+
+def mean_over(t, y, lo, hi):
+    w = (t >= lo) & (t <= hi)
+    if np.count_nonzero(w) < 2:
+        fail(f"no samples from {lo * 1e9:.1f} to {hi * 1e9:.1f} ns")
+    return float(np.trapezoid(y[w], t[w]) / (t[w][-1] - t[w][0]))
+
+
+def power_off(t, vec, p):
+    """Both supplies with EN low (the operating point before the first enable, from the transient), the references
+    (IBIAS, IREF1..3) left on by the bench; and the same at the end of the first disable."""
+    lo, hi = OFF_WINDOW
+    off = mean_over(t, p, lo, hi)
+    print(f"power_off_mw = {1e3 * off:.6g}")
+    vddl = np.real(vec["v(vddl)"])
+    shunt = references()[1]
+    ref = vddl * (pick(vec, "ibias_src") + (vddl - np.real(vec["v(ibias)"])) / shunt + sum(pick(vec, f"iref{k}_src") + np.real(vec[f"v(iref{k})"]) / shunt
+                                                 for k in (1, 2, 3)))
+    i_vcc = -mean_over(t, np.real(vec["i(vcc)"]), lo, hi)
+    i_vddl = -mean_over(t, np.real(vec["i(vddl)"]), lo, hi)
+    r = mean_over(t, ref, lo, hi)
+    print(f"note: EN low ({lo * 1e9:.0f}-{hi * 1e9:.0f} ns): VCC {1e6 * i_vcc:.4g} uA, VDDL {1e3 * i_vddl:.4g} mA; of the "
+          f"{1e3 * off:.4g} mW, {1e3 * r:.4g} mW is the bench's references (IBIAS and IREF1..3, which the IP passes "
+          f"from VDDL to the pins while they are on and cannot switch: the reference is switched with EN outside the "
+          f"IP), {1e3 * (off - r):.4g} mW the IP's own")
+    fall = TIMELINES["wake"][0][1]
+    late = mean_over(t, p, fall + 80e-9, fall + 98e-9)
+    print(f"note: EN low again after the first enable ({(fall + 80e-9) * 1e9:.0f}-{(fall + 98e-9) * 1e9:.0f} ns): "
+          f"{1e3 * late:.4g} mW")
+
+
+def vcas_startup(t, vec, mode):
+    """The cascode base line's start-up after each rise of the IP's EN pin (the logic's bias_en): VCC - VCAS with EN
+    low (VCAS sits at VCC), the time to 90% of the divider's step (taken 10 ns after EN, before the stage currents and
+    their base currents rise), and the settled value at the end of the enable."""
+    drop = np.real(vec["v(vcc)"]) - pick(vec, "vcas")
+    en = np.real(vec["v(en)"])
+    vddl = np.real(vec["v(vddl)"])
+    for rise, fall, _ in TIMELINES[mode]:
+        end = fall if fall is not None else (TONE_START if mode == "wake" else STOP[mode])
+        up = np.nonzero((t > rise) & (t < end) & (en > vddl / 2))[0]
+        if not up.size:
+            print(f"note: VCAS start-up, enable at {rise * 1e9:.0f} ns: the IP's EN pin did not rise")
+            continue
+        t_en = t[up[0]]
+        before = float(drop[up[0] - 1])
+        step = float(np.interp(t_en + 10e-9, t, drop))
+        t90 = crossing(t, drop, before + 0.9 * (step - before), t_en)
+        settled = mean_over(t, drop, end - 50e-9, end - 5e-9)
+        print(f"note: VCAS start-up, EN pin up at {t_en * 1e9:.1f} ns: VCC - VCAS {1e3 * before:.2f} mV before, "
+              f"{1e3 * step:.2f} mV 10 ns after (90% in {(t90 - t_en) * 1e9 if t90 else float('nan'):.2f} ns), "
+              f"{1e3 * settled:.2f} mV settled with the stages' base currents")
+
+
+def lv_report(folder, out, pairs, devices, vmax):
+    """The device(s), terminal pair and time of lv_vmax_v, as a note line the log keeps."""
+    m = re.search(r"lvwho\s*=\s*(\S+)", out)
+    if not m:
+        fail("the deck printed no lvwho")
+    a, b = pairs[int(round(float(m[1])))]
+    w = raw.read_raw(folder / "lvworst.raw")[-1].vectors
+    w = {k.lower(): v for k, v in w.items()}
+    tw, lw = np.real(w["time"]), np.real(w["lvwave"])
+    i = int(np.argmax(lw))
+    if abs(lw[i] - vmax) > 1e-6:
+        fail(f"the worst pair's waveform peaks at {lw[i]:.6g} V, not at lv_vmax_v {vmax:.6g} V")
+    who = []
+    for inst, model, terms in devices:
+        ta = [k for k, n in terms.items() if n == a]
+        tb = [k for k, n in terms.items() if n == b]
+        for x in ta:
+            for y in tb:
+                who.append(f"{inst} ({model}) {x}-{y}")
+    print(f"note: lv_vmax_v {vmax:.4g} V between {a} and {b} at {tw[i] * 1e9:.3f} ns: " + ", ".join(who[:6])
+          + (f" and {len(who) - 6} more" if len(who) > 6 else ""))
 
 
 def final_codes_sp(folder, codes, vddl):
