@@ -26,7 +26,7 @@ xcf3 VCC cc3 gcf3 cc_feed
 xbf1 vbr1 vb1 gbf1 bb_feed
 xbf2 vbr2 vb2 gbf2 bb_feed
 xbf3 vbr3 vb3 gbf3 bb_feed
-xvb vcasl VCC gvb vcas_bias
+xvb vcasl VCC EN gvb vcas_bias
 xvf1 vcasl vc1 gvf1 vcas_feed
 xvf2 vcasl vc2 gvf2 vcas_feed
 xvf3 vcasl vc3 gvf3 vcas_feed
