@@ -37,8 +37,56 @@ Each design failure met, with its cause and fix. Figures name the run that made 
   DP/DN to 2.15 V (lv overstress). Fix: only the outputs are reset; a weaker tail. Internal maximum 1.24 V at
   fast_cold (comp bench).
 - **Channel-charge mismatch dominated the offset** (sigma 2.9-3.8 mV). Fix: 0.6 pF cap_cmim on DP and DN; sigma
-  1.2 mV at tt. Still open: fast_cold 3 sigma 1.80% of the sense drop (30 samples), against 1.5%.
+  1.2 mV at tt. Then open: fast_cold 3 sigma 1.80% of the sense drop (30 samples), against 1.5%; closed by the
+  second cut below.
 - **Bench sign error** in the first comp bench's search variable; fixed.
+
+Second cut (design review of the first cut, R16 to R18). Figures from `signoff sim signoff/ridgeband_lna.toml comp
+--corner C [--samples N] -j 2 --out build/h-comp-...` (2026-12-22), or from hand runs of the same deck on scratch
+copies of the cell (nominal models unless seeds are named, kept in build/h-comp-hand, not in the project).
+
+- **The unfinished comp bench could not run**: its lv scan compared `{$tp}.spr` inside an `if`, which ngspice does
+  not expand, so every sample was void (tt, build/h-comp-tt, first run). Fix: copy into a vector of the const plot
+  with `let` first; the scan itself now walks every sg13_lv device of the cell and of the bench's kit gates, pair
+  by pair, and names the worst device and terminal pair, since the highest node less the lowest node over all
+  nodes is a bound that no device need see.
+- **The replica's unequal input impedances gave a 9.9 mV systematic offset.** With REF behind 250 Ohm and 0.1 pF
+  and SENSE behind 62 Ohm and 0.4 pF (the architecture's R_ref = 4 R_sense), the first-cut cell read 3.9% of the
+  sense drop at tt with no mismatch (the unfinished deck, build/h-comp-tt0). Cause: at the clock edge the tail
+  falls ~0.5 V and drags both gates down through the pair's gate capacitance (~0.3 V on GP with a series filter);
+  equal charge on unequal impedances is a differential input. An internal rppd (1/12 um) in series with each gate
+  left 7.5 mV (hand run, tt): the gates recover within ~1 ns, during the integration. Fix: a sampled input. PMOS
+  track switches (gate CLK) connect INP and INN to 2.4 pF hold caps while CLK is low and open before the tail,
+  whose clock passes two small inverters, turns on; the kick then lands on the hold caps, alike on both sides.
+  Systematic offset after the fix: -0.065 mV at fast_cold, -0.001 mV at slow_hot (hand runs).
+- **The latch NMOS set the offset** once the input was sampled: with DP and DN resting at VDDL less a threshold
+  (reset through M3/M4 only), M3/M4 conduct from the edge and their mismatch is hardly divided (M3/M4 alone: sigma
+  0.73% of the drop, fast_cold, seeds 1-12). Fix: weak PMOS precharge of DP and DN to VDDL (M9/M10) with the
+  equaliser MEQ (R16): the pair integrates before the latch NMOS turn on (0.41%, same seeds).
+- **A weak tail did not decide in time at slow_hot.** M0 at 0.5/1 um raised the integration gain (an 8 mV source
+  in series with M3's gate moved the offset by 1/6.1 of it, fast_cold) but gave no decision within 12 ns at
+  slow_hot, and 30 seeds there read up to 19 mV, 4 of them with the range ends wrong (outputs not split when CLK
+  fell). Fix: M0 1/0.5 um, 0.3 pF on DP/DN, latch PMOS short (4/0.13 um), latch NMOS L 0.5 um: decision 5.0 ns
+  (fast_cold) to 10.9 ns (slow_hot) for 30 uV, of the 25 ns CLK high; M3 offset divided by 3.3 (fast_cold) to 4.0
+  (slow_hot), M5's by 26 to 39 (hand runs, 8 mV in series with the gate).
+- **Offset sizing.** Per group at fast_cold (seeds 1-16, the others' mismatch off): input pair 100 um2 0.25%,
+  latch NMOS 8 um2 0.25%, latch PMOS 0.26 um2 0.10%, switches, reset and logic 0.03% or less. Fix: input pair 200
+  um2 (200/1 um), latch NMOS 16 um2 (32/0.5 um), latch PMOS 4/0.13 um.
+- **Overshoots over VDDL** (fast_cold, 1.26 V): OUTA 1.345 V at reset when DP/DN were precharged fast (DP's rise
+  couples through M3/M5); OUTA/OUTB 1.292 V at the rising edge with 2 um reset PMOS (feedthrough); CKD 1.306 V
+  (Miller kick of the first clock inverter's edge). Fix: M9/M10 0.5/1 um, M7/M8 1 um, clock inverters 0.5/0.3 and
+  1/0.5 um.
+- **SET and RST fired together** while both outputs dipped in common mode (isolation inverters of PMOS 1 um, NMOS
+  0.5 um; tt), and QB undershot to -62 mV while the latch was pulled both ways (fast_cold). Fix: isolation
+  inverters with a weak PMOS (0.5/0.5 um), trip 0.50 V at tt; the losing output stays at 0.63 V or more at every
+  corner (hand runs at the trip point), so neither fires falsely.
+- **R17: the NOR latch's series-PMOS node floated over VDDL.** Fix: cross-coupled inverters with weak PMOS
+  (0.5/0.5 um), set and reset by NMOS pull-downs (0.5/0.13 um) from SET and RST; no stacked node.
+- **Result** (30 samples a corner, the row's 3 sigma about the mean, % of the sense drop): fast_cold -0.86/+0.82
+  (sigma 0.281, build/h-comp-fc), tt -0.71/+0.68 (0.231, build/h-comp-tt), slow_hot -0.64/+0.62 (0.210,
+  build/h-comp-slow_hot), slow_cold -0.54/+0.52 (0.177, build/h-comp-slow_cold). Worst lv terminal pair over the
+  same runs 1.296 V (fast_cold sample 17, M3 gate-bulk: OUTB), from power-up with a 1 ns VDDL ramp; DP - DN at the
+  edge 0.046 mV or less.
 
 ## Bias DAC
 
