@@ -86,7 +86,9 @@ copies of the cell (nominal models unless seeds are named, kept in build/h-comp-
   (sigma 0.281, build/h-comp-fc), tt -0.71/+0.68 (0.231, build/h-comp-tt), slow_hot -0.64/+0.62 (0.210,
   build/h-comp-slow_hot), slow_cold -0.54/+0.52 (0.177, build/h-comp-slow_cold). Worst lv terminal pair over the
   same runs 1.296 V (fast_cold sample 17, M3 gate-bulk: OUTB), from power-up with a 1 ns VDDL ramp; DP - DN at the
-  edge 0.046 mV or less.
+  edge 0.046 mV or less. The bench's clock buffer drives one comparator, the chain's drives three: with two more
+  comparators on the bench's buffer (hand runs, no mismatch) the offset moved from -0.065 to -0.093 mV at fast_cold
+  and from -0.006 to -0.005 mV at slow_cold, so the track switches still open before the tail turns on.
 
 ## Bias DAC
 
