@@ -81,7 +81,10 @@ copies of the cell (nominal models unless seeds are named, kept in build/h-comp-
   inverters with a weak PMOS (0.5/0.5 um), trip 0.50 V at tt; the losing output stays at 0.63 V or more at every
   corner (hand runs at the trip point), so neither fires falsely.
 - **R17: the NOR latch's series-PMOS node floated over VDDL.** Fix: cross-coupled inverters with weak PMOS
-  (0.5/0.5 um), set and reset by NMOS pull-downs (0.5/0.13 um) from SET and RST; no stacked node.
+  (0.5/0.5 um), set and reset by NMOS pull-downs (0.5/0.13 um) from SET and RST; no stacked node. The wake bench
+  at fast_cold then gave lv_vmax_v 1.31975 V (was 1.416 V; build/h-comp-wake-fc), and a hand rerun of its deck
+  listing every pair over 1.295 V found only the bench's kit buffers on H1-H3 (1.31975 V), D10-D30 and DONE, none
+  inside a comparator.
 - **Result** (30 samples a corner, the row's 3 sigma about the mean, % of the sense drop): fast_cold -0.86/+0.82
   (sigma 0.281, build/h-comp-fc), tt -0.71/+0.68 (0.231, build/h-comp-tt), slow_hot -0.64/+0.62 (0.210,
   build/h-comp-slow_hot), slow_cold -0.54/+0.52 (0.177, build/h-comp-slow_cold). Worst lv terminal pair over the
