@@ -1,9 +1,11 @@
 * comp: StrongARM offset at the real sense common mode, found by a binary search on the reference current.
-* Inputs as in the stage-1 bias path (the architecture, bias loop): kit rppd units w 4u l 1.65u b 0 (~125 Ohm);
-* R_sense = two units in parallel (~62 Ohm) carrying the replica current (4 mA), R_ref = two units in series
-* (~250 Ohm) carrying I_REF = a quarter of it (1 mA), so the sense drop at target is ~250 mV at typ and less at bcs.
-* Node capacitances 0.4 pF on SENSE (INN) and 0.1 pF on REF (INP), REF's a quarter of SENSE's; the replica
-* collector is a 25 kOhm source and the reference a 100 kOhm one. INP = REF and INN = SENSE, as in the chain.
+* Inputs as replica1 drives them (its SENSE/REF network, copied here element for element; keep in step with the
+* cell): kit rppd units w 24u l 11.3u b 0 (~125 Ohm). R_sense = two units in parallel (~62 Ohm) from VDDL to SC
+* carrying the replica current (4 mA), R_iso = one unit and two in parallel (~187 Ohm, no DC current) from SC to
+* SENSE, R_ref = two units in series (~250 Ohm) carrying I_REF = a quarter of the replica current (1 mA); the
+* sense drop at target is ~250 mV at typ and less at bcs. cap_cmim 20 x 20 um (~0.6 pF) on SENSE and on REF. The
+* replica collector (SC) is a 25 kOhm source with 0.1 pF (four Nx 1 collectors and their wire); the reference a
+* 100 kOhm one with 0.05 pF. INP = REF and INN = SENSE, as in the chain.
 * CLK: a 100 ps edge through 50 Ohm into a kit sg13g2_buf_1 on VDDL; CMP drives a kit sg13g2_inv_1 (the logic's
 * input). The cell loads its two StrongARM outputs alike inside.
 * Each trial is a fresh transient that starts from power-up and makes the first decision after it, the case of
@@ -32,19 +34,26 @@
 .param thi = 25n
 
 VDDL vddl 0 PWL(0 0 0.2n 0 1.2n {vddl})
-* R_sense: two rppd units in parallel (repeated instances)
-XRS1 vddl inn 0 rppd w=4e-6 l=1.65e-6 m=1 b=0
-XRS2 vddl inn 0 rppd w=4e-6 l=1.65e-6 m=1 b=0
-* R_ref: two rppd units in series
-XRR1 vddl nref 0 rppd w=4e-6 l=1.65e-6 m=1 b=0
-XRR2 nref inp 0 rppd w=4e-6 l=1.65e-6 m=1 b=0
+* R_sense: two rppd units in parallel (repeated instances), VDDL to SC
+XRS1 vddl sc 0 rppd w=24e-6 l=11.3e-6 m=1 b=0
+XRS2 vddl sc 0 rppd w=24e-6 l=11.3e-6 m=1 b=0
+* R_iso: one unit, then two in parallel, SC to SENSE (INN)
+XRI0 sc ia 0 rppd w=24e-6 l=11.3e-6 m=1 b=0
+XRI1 ia inn 0 rppd w=24e-6 l=11.3e-6 m=1 b=0
+XRI2 ia inn 0 rppd w=24e-6 l=11.3e-6 m=1 b=0
+* R_ref: two rppd units in series, VDDL to REF (INP)
+XRR1 vddl nref 0 rppd w=24e-6 l=11.3e-6 m=1 b=0
+XRR2 nref inp 0 rppd w=24e-6 l=11.3e-6 m=1 b=0
+* equal pin capacitors, as in replica1
+XCSEN inn 0 cap_cmim w=20e-6 l=20e-6 m=1
+XCREF inp 0 cap_cmim w=20e-6 l=20e-6 m=1
 * bench current sinks with their own source impedance (replica collector; reference)
-IS inn 0 PWL(0 0 {tson} 0 {tson + 0.2n} {isense})
-RSS inn 0 25k
-CSS inn 0 0.4p
+IS sc 0 PWL(0 0 {tson} 0 {tson + 0.2n} {isense})
+RSS sc 0 25k
+CSS sc 0 0.1p
 IR inp 0 PWL(0 0 0.2n 0 1.2n {iref})
 RSR inp 0 100k
-CSR inp 0 0.1p
+CSR inp 0 0.05p
 
 * clock: a 100 ps edge source through 50 Ohm into a kit buffer on VDDL
 VCK ckraw 0 PULSE(0 {vddl} {tedge} 100p 100p {thi} 1)
