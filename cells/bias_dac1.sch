@@ -133,3 +133,24 @@ C {lab_pin.sym} 3220 330 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3180 300 0 0 {name=l71 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 3220 300 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {MU4: bit 4, 64 fingers: 64 x W 1u L 2u} 3240 280 0 0 0.15 0.15 {}
+T {CIN_*: cap_cmim 8 x 8 um (~0.1 pF) on each code and half-cell input: the logic's kit buffer (sg13g2_buf_1) bumps its lightly loaded} -600 1020 0 0 0.2 0.2 {}
+T {output ~60 mV over VDDL through its output stage's gate-drain capacitance when it falls (H pins: 1.320 V at fast_cold, wake bench, EN falling);} -600 1040 0 0 0.2 0.2 {}
+T {0.1 pF holds it to ~7 mV (1.267 V, the same run with 96 fF on each pin), and the 40 MHz logic does not miss the slower edge.} -600 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -600 1100 0 0 {name=CIN_H model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -600 1070 0 0 {name=lcin0a sig_type=std_logic lab=H}
+C {lab_pin.sym} -600 1130 0 0 {name=lcin0b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -450 1100 0 0 {name=CIN_D0 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -450 1070 0 0 {name=lcin1a sig_type=std_logic lab=D0}
+C {lab_pin.sym} -450 1130 0 0 {name=lcin1b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -300 1100 0 0 {name=CIN_D1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 1070 0 0 {name=lcin2a sig_type=std_logic lab=D1}
+C {lab_pin.sym} -300 1130 0 0 {name=lcin2b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -150 1100 0 0 {name=CIN_D2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -150 1070 0 0 {name=lcin3a sig_type=std_logic lab=D2}
+C {lab_pin.sym} -150 1130 0 0 {name=lcin3b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=CIN_D3 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1070 0 0 {name=lcin4a sig_type=std_logic lab=D3}
+C {lab_pin.sym} 0 1130 0 0 {name=lcin4b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 150 1100 0 0 {name=CIN_D4 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 150 1070 0 0 {name=lcin5a sig_type=std_logic lab=D4}
+C {lab_pin.sym} 150 1130 0 0 {name=lcin5b sig_type=std_logic lab=VSS}
