@@ -28,7 +28,7 @@ Replica of 2 Nx = 1 instances for stage 1 (N = 4), R_ref = R_sense. CI run of th
 4 replica instances for stage 1 and 5 for stages 2 and 3, R_ref = 4 R_sense from one rppd unit of 266 um2 (its
 draw ~0.1%), R_E,rep of 8 core tail units, R_iso for equal comparator source impedances. Bias helper's run
 (`signoff sim ... replica`, 20 samples at four corners, build/h-bias-rep): 3.26% at slow_hot sample 3, 24 of 80
-over 2%; CI run of the clean clone of this landing's first candidate (with the PTAT reference and the refitted
+over 2%; CI run of a clean clone of b1585c3 (with the PTAT reference and the refitted
 networks): 2.78% at slow_hot sample 17, 14 of 80 over 2%. Kept: it is the design.
 
 ## Attempt 3: 0.4 V of degeneration instead of 0.3 V (rejected)
@@ -42,4 +42,4 @@ headroom: Q_rep's Vce falls to 0.28-0.30 V and Q1's to 0.43-0.47 V at slow_hot, 
 
 ## Best figure
 
-2.78% (attempt 2, the design as it stands; CI run of this landing's first candidate).
+2.78% (attempt 2, the design as it stands; CI run of a clean clone of b1585c3).
