@@ -15,3 +15,27 @@ of 2026-12-22; "CI" means the `signoff run` of the CI run of this landing.
 | R7 gain and bandwidth at slow_hot | sp bench at slow_hot (CI); per-stage .sp at tt, slow_hot and fast_cold, recorded in docs/tuning.md (`make stages`) | sp at tt 32.9 dB, 27.2 GHz (hand run); a stage's MAG at 140 GHz 15.8 dB at tt, 8.8 dB at slow_hot, 25.3 dB with K 0.98 at fast_cold (docs/tuning.md): slow_hot binds the chain |
 | R8 gear damps the 140 GHz tone; CI runtime | final_codes_gain in the wake bench (tone at 48 steps a period); runtime table in the README | tt: see CI; runtimes in the README |
 | R9 lv_vmax over every lv terminal; power line | wake bench's lv_stress (every sg13_lv instance of the IP and of the bench's kit gates, internal nodes included) and power rows | see CI |
+
+## Review of the first cut (findings R10 to R19)
+
+"CI b1585c3" is the `signoff run` of the CI run on a clean clone of b1585c3 (2026-12-22); hand runs are `signoff
+sim` of the same day, named by their folder under build/. The landing's own CI run is named in the README.
+
+| finding | answered by | result |
+|---|---|---|
+| R10 replica size against the power budget (a second review's case 1 too) | replica N = 2 (4 and 5 instances), R_ref = 4 R_sense from one rppd unit; replica bench, 20 samples at four corners; wake bench's power | ratio_error 2.78% at slow_hot sample 17 (CI b1585c3): missed, three attempts in docs/attempts/ratio_error.md, pending; power 84.79 mW at tt (CI b1585c3) against 105; calibrated_current 2.27% worst (CI b1585c3), met |
+| R11 windings were Q 30 | R = w L_h (1 + kh) / q per half in xfmr, balun_in, balun_out; tests/test_passives.py drives each cell in ngspice (L, k, Q within 2% at 140 GHz; doubled R, the Q 30 form and swapped coupling signs must fail) | 17 tests pass (make test); slow_hot gain with honest Q and the first cut's networks 14.87 dB (hand run, build/sim_sh), before the refit |
+| R12 gain spread and fast-corner stability | the fit for slow_hot (make tune, docs/tuning.md), PTAT reference, VCAS 60 mV under VCC; sp bench's mu_band_min | gain 18.05 dB at slow_hot, NF 9.70 dB, S11 -13.77 dB worst, bandwidth 27.05 GHz worst (fast_cold), mu_min 1.088 (CI b1585c3); mu_band_min 1.116 at fast_cold (hand run, build/m_sp_fast_cold) |
+| R13 base taps and returns unmodelled | bb_feed per stage, gnd_return per block (cells' ground pin renamed VSS); cmstab sees them | cmstab found the stages' common mode oscillating through their returns (-0.63 at fast_cold); damped CB-base decoupling (RDD): 1.0908 at every corner and code (CI b1585c3); planted faults stage_cb_damping_left_out and base_feed_damping_left_out fail it (faults check of CI b1585c3: 2 of 2 caught) |
+| R14 the tuning could not be reproduced | `make tune` (tune/fit.py) with its output in docs/tuning.md, cited by the chain | the recorded run and its check against the sp and noise benches (docs/tuning.md) |
+| R15 no power-down | vcas_bias gated by EN (hv divider switch), its start-up in the wake bench; power_off_mw printed | VCC with EN low 1.4 nA; power_off_mw 4.55 mW at tt, 4.43 mW of it the references the bench sinks (hand run, build/m_wake_tt); VCAS at 90% 2.2 ns after EN (bias helper's run) |
+| R16 first decision after power-up | StrongARM DP/DN precharged and equalised while CLK is low; comp bench decides first after a power-up; cal and wake benches | tt sample 8 now 1.88% worst of 8 (hand run, build/m_cal_tt; was 9.02%); slow_cold wake: codes 15 15 15 on the cold enable and on the re-enable (hand run, build/m_wake_sc) |
+| R17 lv overstress in the output latch | cross-coupled inverter latch with NMOS set/reset; wake bench names the lv device, pair and time; 0.1 pF on each DAC code input | lv_stress 1.3202 V at fast_cold (CI b1585c3), the logic buffer driving H2 bumped over VDDL at EN's fall; with the DAC input caps 1.3101 V (hand run, build/m_wake_fc) |
+| R18 comparator offset | input pair 200/1 um, sampled inputs, latch sizing | 3 sigma 0.90% of the sense drop at fast_cold, 30 samples (CI b1585c3) |
+| R19 bench honesty | dac bench loaded by replica1 and stage 1; sp bench prints mu_band_min | dac_span 30.39%, quantisation 1.98% (CI b1585c3); mu_band_min above |
+
+## A second review of the plan
+
+| case | answer |
+|---|---|
+| 1. The replica size in the ratio budget contradicts the one in the power budget | Fixed as far as the kit allows: N = 2 (4 replica instances for stage 1, 5 for stages 2 and 3), R_ref = 4 R_sense so that IREF is a quarter of the replica current; power 84.79 mW at tt (CI b1585c3). The ratio judged at 20 samples a corner misses 2% (2.78%): the kit's draw is 1.55% an instance, not the plan's 0.8%, so the case's own arithmetic understates it; still open and listed (signoff/pending, docs/attempts/ratio_error.md). |
