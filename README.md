@@ -16,6 +16,17 @@ against a replica, a 5-bit current DAC and a StrongARM comparator, then raises d
                        SENSEk, IREFk ─▶ strongarm (CLKC) ─▶ CMPk ─▶ ridgeband_cal ─▶ Dk[4:0], Hk
 ```
 
+## Reference inputs
+
+The IP expects its references proportional to absolute temperature (a constant-gm reference):
+I(T) = I(27 C) x (T + 273.15) / 300.15, so +19% at 85 C and -9% at 0 C. At 27 C: IBIAS 150 uA into the DACs
+(50 uA each), IREF1 1 mA and IREF2, IREF3 1.25 mA sunk from the pins; each stage current is then 8 IREFk
+(replica N = 2, R_ref = 4 R_sense): 8, 10 and 10 mA at 27 C. The benches draw them so at every corner
+(benches/lna_fixture.inc, benches/wake.py). The reasons for a PTAT reference are in docs/tuning.md.
+With EN low the IP draws nothing from VCC, but the references still flow through R_ref from VDDL unless the
+reference that sinks them is switched off with the IP: of the 4.55 mW drawn with EN low at tt, 4.43 mW is the
+references and 0.12 mW the IP's own (wake bench, hand run at tt, 2026-12-22).
+
 ## Results
 
 Schematic figures (no block drawn yet), worst over the four corners and the seeded samples, from the
@@ -58,6 +69,9 @@ failed stands in signoff/pending).
     make demo      # the main job: builds the netlists and the logic's co-simulation library, then the wake bench at tt
     make test      # builds, then the measurement and co-simulation tests (pytest)
     make stages    # the per-stage runs at tt, slow_hot and fast_cold, recorded in docs/tuning.md
+    make tune      # the fit of the four networks from per-stage runs at the four corners, recorded in docs/tuning.md
+    make crossings # each block's shortest bench at the crossing corners of tune/crossings.toml (outside CI),
+                   # recorded in docs/crossings.md
 
 CI (.ci/run) installs what it uses, builds from source, runs `make test`, prints signoff/pending, then
 `signoff run signoff/ridgeband_lna.toml`.
@@ -66,6 +80,7 @@ CI (.ci/run) installs what it uses, builds from source, runs `make test`, prints
 
 cells/ (xschem leaf cells), spice/ (hand-written lumped passives, feeds and the chain), rtl/ (the calibration logic
 and its co-simulation wrapper), cosim/ (its Verilator build), benches/ (ngspice decks and the wake/cal command),
-tune/ (per-stage runs of the stage cells), ridgeband/ (measurements in Python: raw files, gain, bandwidth, S11, mu, noise figure, settling, sine amplitude,
+tune/ (per-stage runs of the stage cells, the lumped-network solver, the chain cascade and the fit of the networks,
+the crossing corners), ridgeband/ (measurements in Python: raw files, gain, bandwidth, S11, mu, noise figure, settling, sine amplitude,
 worst over corners), tests/ (cases/, fixtures/, faults/), signoff/ (configuration, locked limits, pending),
-docs/ (design notes, review table, tuning record).
+docs/ (design notes, review table, tuning record, crossings, attempts at rows still missed).
