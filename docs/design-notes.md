@@ -147,6 +147,14 @@ copies of the cell (nominal models unless seeds are named, kept in build/h-comp-
 - **Span centred with the half cell off.** I_base = 0.695 I_mid gives 30.2% with the half cell on (as the row is
   measured), 0.2% from the floor. Fix: I_base = 0.685 I_mid (139 unit fingers): 30.54% with the half cell on.
 
+- **The logic's buffers lifted the DAC's H pins over the lv limit.** CI run of b1585c3: lv_stress 1.3202 V at
+  fast_cold, on the kit buffer driving H2 (xbuf_h2.xn1, source-drain) 0.36 ns after EN began to fall; the H pins
+  carry only the half cell's cascode gate. A scratch copy of that run with 96 fF on each H and D pin held H to
+  1.267 V (from 1.320 V), which fits a bump coupled through the buffer's own output stage and divided by the
+  pin's load. Fix: cap_cmim 8 x 8 um on each code and half-cell input inside bias_dac and bias_dac1: lv_stress
+  1.3101 V at fast_cold (hand run, build/m_wake_fc), now on the DONE output's buffer. At the crossing
+  x_slow_cold_high that buffer reaches 1.3386 V (docs/crossings.md; open in signoff/pending).
+
 ## Benches
 
 - **Case-blind node names in the wake deck**: the logic's digital nets en, done, clkc and h1..h3 shared names with
