@@ -5,6 +5,7 @@
 #   make stages     the per-stage runs at tt, slow_hot and fast_cold (tune/stages.py), into build/tune/rec
 #   make tune       the fit of the four networks (tune/fit.py) on per-stage runs at the four corners, into
 #                   build/tune/fit.txt (recorded in docs/tuning.md, failures too)
+#   make layout     the drawn blocks (layout/<cell>.tcl, Magic Tcl scripts) into build/layout/<cell>.gds
 #   make crossings  each block's shortest bench at the crossings of tune/crossings.toml (outside CI), nominal
 #                   sample, into build/crossings (recorded in docs/crossings.md)
 ROOT := $(CURDIR)
@@ -12,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_stage1 lna_stage bias_dac1 bias_dac replica1 replica strongarm vcas_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test demo stages tune crossings clean
+.PHONY: all netlists test demo stages tune crossings layout clean
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -44,6 +45,16 @@ tune: netlists
 	@mkdir -p build/tune
 	python3 -m tune.fit --evals $(TUNE_EVALS) --starts $(TUNE_STARTS) > build/tune/fit.txt
 	cat build/tune/fit.txt
+
+# Drawn blocks: one Magic Tcl script a block, run in batch mode with the kit's Magic set-up; each script writes
+# build/layout/<cell>.gds itself.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+layout: $(LAYOUTS:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/layout/$*.tcl < /dev/null
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
 
 CROSS_CORNERS := x_slow_cold_high x_fast_hot_low x_mixed_low_high x_mixed_high_low x_passives_fast x_passives_slow
 CROSS_BENCHES := sp cmstab dac replica comp wake
