@@ -30,35 +30,42 @@ references and 0.12 mW the IP's own (wake bench, hand run at tt, 2026-12-22).
 ## Results
 
 Schematic figures (no block drawn yet), worst over the four corners and the seeded samples, from the
-`signoff run signoff/ridgeband_lna.toml` of the CI run made on a clean clone of commit 9c87660 on 2026-12-22,
-whose verdict was SIGNOFF OPEN (all that failed stands in signoff/pending; .ci/run exit 0).
+`signoff run signoff/ridgeband_lna.toml` of the CI run made on a clean clone of commit a99008f on 2026-12-23,
+whose verdict was SIGNOFF OPEN (all that failed stands in signoff/pending; .ci/run exit 0). Every figure is
+schematic; none is extracted yet.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| gain | >= 15 dB | 16.26 dB (tt 32.9) | slow_hot | met |
-| bandwidth | >= 20 GHz | 22.25 GHz | fast_cold | met |
-| input_match | <= -8 dB | -10.23 dB | slow_hot | met |
-| stability | >= 1 | 1.039 | fast_cold | met |
-| cm_stability | >= 1 | 1.0727 | every corner and code | met |
-| noise_figure | <= 11 dB | 10.74 dB (tt 7.42) | slow_hot | met (stretch 8 dB missed) |
-| function_tt | >= 15 dB | 32.79 dB | tt | met |
-| function | >= 15 dB | 16.10 dB | slow_hot | met |
-| wake_time | <= 1500 ns | 960.4 ns | tt | met |
-| wake_settled | <= 2 % | 0.0001 % | tt | met |
-| final_codes_gain | <= 1 dB | 0.159 dB | slow_hot | met |
-| calibrated_current | <= 5 % | 9.02 % | tt sample 8 | open |
+| gain | >= 15 dB | 18.05 dB (tt 34.2) | slow_hot | met |
+| bandwidth | >= 20 GHz | 27.05 GHz | fast_cold | met |
+| input_match | <= -8 dB | -13.77 dB | fast_cold | met |
+| stability | >= 1 | 1.088 (mu_band_min, 100-200 GHz: 1.116, hand run) | fast_cold | met |
+| cm_stability | >= 1 | 1.0908 | every corner and code | met |
+| noise_figure | <= 11 dB | 9.70 dB (tt 6.32) | slow_hot | met (stretch 8 dB missed) |
+| function_tt | >= 15 dB | 34.03 dB | tt | met |
+| function | >= 15 dB | 17.85 dB | slow_hot | met |
+| wake_time | <= 1500 ns | 960.4 ns | slow_hot | met |
+| wake_settled | <= 2 % | 0.0003 % | slow_hot | met |
+| final_codes_gain | <= 1 dB | 0.323 dB | fast_cold | met |
+| calibrated_current | <= 5 % | 2.44 % | fast_cold sample 6 | met |
 | startup | >= 2 | 2 | all | met |
-| lv_stress | <= 1.32 V | 1.416 V | fast_cold | open |
-| power | <= 105 mW | 77.36 mW | tt | met |
+| lv_stress | <= 1.32 V | 1.3101 V | fast_cold | met |
+| power | <= 105 mW | 84.79 mW | tt | met |
 | dac_span | >= 30 % | 30.39 % | slow_cold sample 15 | met |
 | quantisation | <= 2 % | 1.981 % | fast_cold sample 11 | met |
-| comparator_offset | +-1.5 % | 1.80 % (3 sigma, 30 samples) | fast_cold | open |
-| ratio_error | <= 2 % | 3.45 % | slow_hot sample 2 | open |
+| comparator_offset | +-1.5 % | -0.90 % (3 sigma, 30 samples) | fast_cold | met |
+| ratio_error | <= 2 % | 2.52 % | slow_cold sample 18 | open: three attempts (docs/attempts/ratio_error.md) |
 | model, logic and flow rows | | not built | | open |
 
-The spec checks of that CI's signoff run took 306 s for all benches (8 cores); the whole .ci/run about 6 minutes. One run each,
-by hand: sp ~4 s, noise ~4 s, cmstab ~6 s, replica ~4 s, dac ~16 s, comp ~5 s, wake ~3 min. CI runs: sp, noise, cmstab, wake 4 each;
-cal 32; dac 80; replica 80; comp 120 (30 samples at each corner).
+The planted faults (tests/faults: the stages' CB-base damping left out, the base feed's damping left out) each
+fail cm_stability in that run's faults check. The crossings outside CI are in docs/crossings.md; the one that
+breaks a limit (lv at slow, cold and the top supply) stands in signoff/pending.
+
+Runtime of that CI run: the spec checks of its signoff run took 433 s for all benches (8 cores), the faults check
+19 s, the whole .ci/run about 8 minutes. One run each, by hand: sp ~4 s, noise ~4 s, cmstab ~6 s, replica ~4 s,
+dac ~16 s, comp ~7 s a sample, wake ~3 min. CI runs: sp, noise, cmstab, wake 4 each; cal 32; dac 80; replica 80;
+comp 120 (30 samples at each corner). Outside CI: `make tune` about 11 minutes on one core, `make crossings`
+36 runs, about 25 minutes on three cores.
 
 ## Set-up
 

@@ -29,7 +29,9 @@ Replica of 2 Nx = 1 instances for stage 1 (N = 4), R_ref = R_sense. CI run of th
 draw ~0.1%), R_E,rep of 8 core tail units, R_iso for equal comparator source impedances. Bias helper's run
 (`signoff sim ... replica`, 20 samples at four corners, build/h-bias-rep): 3.26% at slow_hot sample 3, 24 of 80
 over 2%; CI run of a clean clone of b1585c3 (with the PTAT reference and the refitted
-networks): 2.78% at slow_hot sample 17, 14 of 80 over 2%. Kept: it is the design.
+networks): 2.78% at slow_hot sample 17, 14 of 80 over 2%; CI run of a clean clone of a99008f (six input caps added
+to each DAC, which renumbers the devices and so moves every mismatch draw): 2.52% at slow_cold sample 18, 9 of 80
+over 2%. Kept: it is the design.
 
 ## Attempt 3: 0.4 V of degeneration instead of 0.3 V (rejected)
 
@@ -42,4 +44,5 @@ headroom: Q_rep's Vce falls to 0.28-0.30 V and Q1's to 0.43-0.47 V at slow_hot, 
 
 ## Best figure
 
-2.78% (attempt 2, the design as it stands; CI run of a clean clone of b1585c3).
+2.52% (attempt 2, the design as it stands; CI run of a clean clone of a99008f); the same design read 2.78% in the
+run of b1585c3, before a change that moved the draws.
