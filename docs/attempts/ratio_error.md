@@ -30,7 +30,8 @@ draw ~0.1%), R_E,rep of 8 core tail units, R_iso for equal comparator source imp
 (`signoff sim ... replica`, 20 samples at four corners, build/h-bias-rep): 3.26% at slow_hot sample 3, 24 of 80
 over 2%; CI run of a clean clone of b1585c3 (with the PTAT reference and the refitted
 networks): 2.78% at slow_hot sample 17, 14 of 80 over 2%; CI run of a clean clone of a99008f (six input caps added
-to each DAC, which renumbers the devices and so moves every mismatch draw): 2.52% at slow_cold sample 18, 9 of 80
+to each DAC, which carry no DC current; the samples' figures moved all the same, so the draws must have moved
+with the netlist: not checked further): 2.52% at slow_cold sample 18, 9 of 80
 over 2%. Kept: it is the design.
 
 ## Attempt 3: 0.4 V of degeneration instead of 0.3 V (rejected)
