@@ -247,3 +247,12 @@ copies of the cell (nominal models unless seeds are named, kept in build/h-comp-
   gave networks whose chain had S11 +5.1 dB at 222 GHz at fast_cold, code 31 (sp bench, hand run). Fix: the
   per-stage runs now sweep 20-300 GHz and the fit penalises mu under 1.04 anywhere in that span (the networks'
   own low-frequency floor is about 1.05); the common-mode part of that instability needed the fix above.
+
+## Drawn core: bias_dac1
+
+- **The hv cascodes came out 70 um tall.** The kit's Magic generator takes `w` as the width of one finger, not the
+  device's total; the first script gave it nf x 1 um, and the KLayout deck found thousands of faults in the oversized
+  devices (signoff run signoff/bias_dac1.toml --only drc,lvs). Fix: w 1, nf fingers.
+- **MIP extracted as a lateral pnp (pnpMPA).** Magic's `ntap` type is the kit's ntap1, whose GDS grows nBuLay over the
+  whole well it sits in; the well tie of MIP put MIP over nBuLay and netgen saw a pnpMPA in its place (same run).
+  Fix: the well tie is plain n+ (`nsd`/`nsc`).
