@@ -247,3 +247,15 @@ copies of the cell (nominal models unless seeds are named, kept in build/h-comp-
   gave networks whose chain had S11 +5.1 dB at 222 GHz at fast_cold, code 31 (sp bench, hand run). Fix: the
   per-stage runs now sweep 20-300 GHz and the fit penalises mu under 1.04 anywhere in that span (the networks'
   own low-frequency floor is about 1.05); the common-mode part of that instability needed the fix above.
+
+## Drawn core: lna_stage1
+
+- **LVS refused the schematic's estimated wire loads.** `signoff run signoff/lna_stage1.toml --only drc,lvs`
+  fails lvs with "the schematic holds ideal elements": CWE (8 fF), CWXP and CWXN (4 fF each) are ideal capacitors
+  and can't be drawn. Fix (the schematic's, not yet made): leave the three out of cells/lna_stage1.sch now that the
+  block is drawn. With them left out of a scratch copy of the netlist, lvs matches (25 devices, 6 ports) and DRC
+  finds no violation. In their place `signoff extract` gives E to VSS 9.5 fF and XP (XN) to VSS 4.6 fF plus 1.0 fF
+  to E; 95.6 fF of wiring in all (pex check, lna_stage1.wiring_fF).
+- **R_T is drawn 2.05 um long for 2.045 um.** Magic's rppd generator centres the body on the 5 nm grid; lvs
+  accepts it (within 1%). Hand operating point at tt, bases at 1.2 V through 10 Ohm, collectors at 2.0 V
+  (build/h-lay/op, plain ngspice on the kit's tt models): 8.433 mA extracted against 8.448 mA on the schematic.
