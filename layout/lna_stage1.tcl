@@ -181,5 +181,9 @@ pin VSS  metal1 -1.0 [expr {$yr-2.9}] 1.0 [expr {$yr-1.935}]
 select top cell
 gds write $out
 # Magic writes rppd without EXTBlock (111/0): add it with KLayout
-exec $::env(PYTHON_EXE) $here/lna_stage1_extblock.py $out >@ stdout 2>@ stderr
+# (a GDS without it is removed, so that make stops)
+if {[catch {exec $::env(PYTHON_EXE) $here/lna_stage1_extblock.py $out >@ stdout 2>@ stderr} msg]} {
+    puts stderr "EXTBlock step failed: $msg"
+    file delete $out
+}
 quit -noprompt
