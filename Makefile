@@ -1,9 +1,10 @@
 # ridgeband_lna: build from source and run the project's own tests.
-#   make            netlists (xschem) and the co-simulation library of the calibration logic
+#   make            netlists (xschem), the co-simulation library of the calibration logic and the drawn blocks
 #   make test       the measurement and co-simulation tests (pytest)
 #   make demo       the main job: the wake bench at the typical corner, through signoff
 #   make stages     the per-stage runs at tt, slow_hot and fast_cold (tune/stages.py), into build/tune/rec
-#   make tune       the fit of the four networks (tune/fit.py) on per-stage runs at the four corners, into
+#   make tune       the fit of the four networks (tune/fit.py) on per-stage runs at the four corners (stage 1 as
+#                   signoff extracts its layout), into
 #                   build/tune/fit.txt (recorded in docs/tuning.md, failures too)
 #   make layout     the drawn blocks (layout/<cell>.tcl, Magic Tcl scripts) into build/layout/<cell>.gds
 #   make crossings  each block's shortest bench at the crossings of tune/crossings.toml (outside CI), nominal
@@ -14,7 +15,7 @@ CELLS := lna_stage1 lna_stage bias_dac1 bias_dac replica1 replica strongarm vcas
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists test demo stages tune crossings layout clean
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -41,8 +42,9 @@ stages: netlists
 
 TUNE_EVALS := 3000
 TUNE_STARTS := 6
-tune: netlists
+tune: netlists layout
 	@mkdir -p build/tune
+	signoff extract signoff/lna_stage1.toml lna_stage1
 	python3 -m tune.fit --evals $(TUNE_EVALS) --starts $(TUNE_STARTS) > build/tune/fit.txt
 	cat build/tune/fit.txt
 

@@ -5,6 +5,8 @@
                                        over 100 to 200 GHz (a project figure, no locked row)
     python3 -m ridgeband.post noise    nf_140_db, referred to a 290 K source (noiseless source resistor in the deck)
     python3 -m ridgeband.post cmstab   mu_cm_min over every common-mode two-port the deck wrote
+    python3 -m ridgeband.post stage1   mag_140_db, stage 1's maximum available (or stable) gain at 140 GHz, and
+                                       k_140, its stability factor there
 
 Each figure is printed as "name = number". A missing or broken raw file raises, so the bench fails.
 """
@@ -65,10 +67,17 @@ def cmstab_figures(folder):
     return {"mu_cm_min": worst}
 
 
+def stage1_figures(folder):
+    f, s = rf.sparams_from_plot(_plot(folder, "stage1.raw"))
+    rf.check_forward(f, s, F0)
+    g, k = rf.mag_db(s)
+    return {"mag_140_db": rf.value_at(f, g, F0), "k_140": rf.value_at(f, k, F0)}
+
+
 def main(argv):
-    which = {"sp": sp_figures, "noise": noise_figures, "cmstab": cmstab_figures}
+    which = {"sp": sp_figures, "noise": noise_figures, "cmstab": cmstab_figures, "stage1": stage1_figures}
     if len(argv) != 2 or argv[1] not in which:
-        sys.exit("usage: python3 -m ridgeband.post sp|noise|cmstab")
+        sys.exit("usage: python3 -m ridgeband.post sp|noise|cmstab|stage1")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     for name, value in which[argv[1]](folder).items():
         print(f"{name} = {value:.6g}")

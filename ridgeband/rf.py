@@ -160,3 +160,13 @@ def nf_db(inoise_v2_per_hz, r_source_ohm, t_ref=T_REF):
         raise ValueError("noise density must be finite and >= 0 (V^2/Hz)")
     f = 1.0 + v2 / (4.0 * BOLTZMANN * t_ref * r_source_ohm)
     return 10.0 * np.log10(f)
+
+
+def mag_db(s):
+    """Maximum available gain (where K > 1) or maximum stable gain (K <= 1) in dB, and K, of S (..., 2, 2)."""
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    d = s11 * s22 - s12 * s21
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(d) ** 2) / (2 * abs(s12 * s21))
+    msg = abs(s21) / abs(s12)
+    g = np.where(k > 1, msg * (k - np.sqrt(np.maximum(k * k - 1, 0))), msg)
+    return 10 * np.log10(g), k

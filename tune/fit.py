@@ -33,11 +33,12 @@ CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 VCAS_DROP = 0.06
 I_INST = 1.0e-3
 # network: (cell, [(parameter, first-cut value, low, high)])
+# start values: the networks of the schematic chain's fit (docs/tuning.md, first fit)
 NETWORKS = [
-    ("balun_in", [("lp", 60.6e-12, 20e-12, 250e-12), ("ls", 77.2e-12, 20e-12, 250e-12), ("k", 0.70, 0.60, 0.85)]),
-    ("xfmr", [("lp", 89.9e-12, 20e-12, 250e-12), ("ls", 24.6e-12, 15e-12, 250e-12), ("k", 0.70, 0.60, 0.85)]),
-    ("xfmr", [("lp", 75.5e-12, 20e-12, 250e-12), ("ls", 37.2e-12, 15e-12, 250e-12), ("k", 0.70, 0.60, 0.85)]),
-    ("balun_out", [("lp", 93.7e-12, 20e-12, 250e-12), ("ls", 25.8e-12, 15e-12, 250e-12), ("k", 0.70, 0.60, 0.85)]),
+    ("balun_in", [("lp", 61.4e-12, 20e-12, 250e-12), ("ls", 95.8e-12, 20e-12, 250e-12), ("k", 0.848, 0.60, 0.85)]),
+    ("xfmr", [("lp", 118.8e-12, 20e-12, 250e-12), ("ls", 39.0e-12, 15e-12, 250e-12), ("k", 0.602, 0.60, 0.85)]),
+    ("xfmr", [("lp", 88.4e-12, 20e-12, 250e-12), ("ls", 15.0e-12, 15e-12, 250e-12), ("k", 0.780, 0.60, 0.85)]),
+    ("balun_out", [("lp", 169.2e-12, 20e-12, 250e-12), ("ls", 51.0e-12, 15e-12, 250e-12), ("k", 0.783, 0.60, 0.85)]),
 ]
 NAMES = ["balun_in", "xfmr12", "xfmr23", "balun_out"]
 SWEEP = {"f1": 20e9, "f2": 300e9, "step": 2e9}     # the stage runs' .sp sweep
@@ -141,8 +142,9 @@ def main(argv):
     args = ap.parse_args(argv[1:])
     data = stage_data(ROOT / "build/tune/fit")
     x0 = pack([v for _, params in NETWORKS for _, v, _, _ in params])
-    print(f"# tune.fit: {args.starts} starts, {args.evals} evaluations each (Nelder-Mead), seed 1")
-    report(x0, data, "first cut")
+    print(f"# tune.fit: {args.starts} starts, {args.evals} evaluations each (Nelder-Mead), seed 1; stage netlists "
+          + ", ".join(str(stages.netlist(k).relative_to(ROOT)) for k in stages.KINDS))
+    report(x0, data, "start values")
     rng = np.random.default_rng(1)
     best = None
     for start in range(args.starts):

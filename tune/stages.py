@@ -33,10 +33,17 @@ def ptat(corner):
     return (kit.corners()[corner]["temp"] + 273.15) / T_NOM
 
 
+def netlist(kind):
+    """The stage's netlist: signoff's extraction where the block is drawn (build/extracted/<kind>.spice, which
+    `signoff extract` writes and `make tune` makes first), the xschem netlist otherwise."""
+    drawn = ROOT / "build/extracted" / f"{kind}.spice"
+    return drawn if drawn.exists() else ROOT / "build/xschem" / f"{kind}.spice"
+
+
 def deck(corner, kind, n_inst, points, f1=100e9, f2=200e9, step=1e9):
     """points: [(tag, current per instance in A, VCC - VCAS in V)]; writes st_<tag>.raw per point."""
     vdd = kit.corners()[corner]["vdd"]
-    lines = [kit.header(corner).rstrip(), f".include {ROOT}/build/xschem/{kind}.spice",
+    lines = [kit.header(corner).rstrip(), f".include {netlist(kind)}",
              "vcc vccn 0 {vdd}", "vcas vcasn 0 {vdd - 0.05}", "vb vbn 0 0.9",
              "lbp vbn bp 1u", "lbn vbn bn 1u", "lcp vccn cp 1u", "lcn vccn cn 1u",
              f"xs bp bn cp cn vcasn 0 {kind}",
@@ -70,16 +77,6 @@ def load(path):
     return f, s, cy, np.real(p["nfmin"]), 100 * (1 + sopt) / (1 - sopt)
 
 
-def mag_db(s):
-    """Maximum available gain (K > 1) or maximum stable gain (K <= 1) in dB, and K, of S (..., 2, 2)."""
-    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
-    d = s11 * s22 - s12 * s21
-    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(d) ** 2) / (2 * abs(s12 * s21))
-    msg = abs(s21) / abs(s12)
-    g = np.where(k > 1, msg * (k - np.sqrt(np.maximum(k * k - 1, 0))), msg)
-    return 10 * np.log10(g), k
-
-
 def run(corner, kind, points, out, **sweep):
     """Run the points (deck's) and load each; sweep: f1, f2, step of the deck."""
     kit.run(deck(corner, kind, KINDS[kind], points, **sweep), out, f"stages_{kind}")
@@ -96,9 +93,10 @@ def main(argv):
     for kind in KINDS:
         points = [(f"{kind}_{ii}_{iv}", i * scale, d) for ii, i in enumerate(I_INST) for iv, d in enumerate(VCAS_DROP)]
         data = run(corner, kind, points, out)
+        print(f"# {kind}: {netlist(kind).relative_to(ROOT)}")
         for (tag, i, d) in points:
             f, s, cy, nfmin, zopt = data[tag]
-            g, k = mag_db(s)
+            g, k = rf.mag_db(s)
             j = int(np.argmin(abs(f - 140e9)))
             print(f"{kind:11s}  {i / scale * 1e3:6.2f}      {d:5.2f} V   {g[j]:6.2f}   {k[j]:6.3f}  {nfmin[j]:6.2f}"
                   f"   {zopt[j].real:6.1f} {zopt[j].imag:+6.1f}j")
