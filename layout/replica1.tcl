@@ -223,7 +223,10 @@ R metal3 4.5 {*}[list [lindex $TSC 0]] [expr {[lindex $BRX 5] + 8.3}] [lindex $T
 R metal3 [expr {[lindex $BRX 2] + 7.7}] [lindex $TRM 0] [expr {[lindex $BRX 4] + 8.3}] [lindex $TRM 1]
 R metal3 [expr {[lindex $BRX 0] + 7.7}] [lindex $TIA 0] [expr {[lindex $BRX 6] + 8.3}] [lindex $TIA 1]
 R metal3 [expr {[lindex $BRX 0] - 8.3}] [lindex $TSE 0] [expr {[lindex $BRX 6] - 7.7}] [lindex $TSE 1]
-R metal3 [expr {[lindex $BRX 4] - 8.3}] [lindex $TRF 0] [expr {[lindex $CAPX 5] + 0.3}] [lindex $TRF 1]
+# REF's track runs the SENSE track's whole length beside it, though REF needs only RR1 to CREF: the comparator's
+# kickback stays common mode only with equal capacitance on SENSE and REF (replica1's schematic), so REF gets the
+# same wire as SENSE
+R metal3 [expr {[lindex $BRX 0] - 8.3}] [lindex $TRF 0] [expr {[lindex $BRX 6] - 7.7}] [lindex $TRF 1]
 R metal3 [expr {[lindex $BRX 1] - 8.3}] [lindex $TVD 0] [expr {[lindex $BRX 5] - 7.7}] [lindex $TVD 1]
 # SC from the top channel up the left edge to the npn row's SC track
 R metal3 4.5 [lindex $TSC 0] 5.3 $SCY2
