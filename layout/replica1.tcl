@@ -269,5 +269,9 @@ select top cell
 save replica1
 gds write replica1.gds
 # Magic writes rppd without EXTBlock (111/0): a short KLayout step adds it over each rppd's pSD, as the kit's cell has it
-puts [exec $::env(PYTHON_EXE) [file dirname [info script]]/replica1_extblock.py replica1.gds]
+# (a GDS without it is removed, so that make stops)
+if {[catch {exec $::env(PYTHON_EXE) [file dirname [info script]]/replica1_extblock.py replica1.gds >@ stdout 2>@ stderr} msg]} {
+    puts stderr "EXTBlock step failed: $msg"
+    file delete replica1.gds
+}
 quit -noprompt

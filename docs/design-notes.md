@@ -267,3 +267,28 @@ copies of the cell (nominal models unless seeds are named, kept in build/h-comp-
 - **R_T is drawn 2.05 um long for 2.045 um.** Magic's rppd generator centres the body on the 5 nm grid; lvs
   accepts it (within 1%). Hand operating point at tt, bases at 1.2 V through 10 Ohm, collectors at 2.0 V
   (build/h-lay/op, plain ngspice on the kit's tt models): 8.433 mA extracted against 8.448 mA on the schematic.
+
+## Drawn core: replica1
+
+- **The npn row's pSD rings 0.30 um apart.** The kit's npn13G2 cell carries its own pSD ring (6.7 um square); at a
+  7.0 um pitch KLayout's deck found pSD.b (0.31 um) between neighbours (signoff run signoff/replica1.toml --only
+  drc,lvs, first script). Fix: 7.4 um pitch, and the small rppd array's columns on the same pitch.
+- **Via stacks under the Metal2 and Metal4 minimum area.** Lone via1+via2 and via3+via4 stacks of 0.36 um left
+  0.13 um2 of Metal2 (Metal4), under M2.d (M4.d) 0.144 um2 (same run). Fix: 0.45 um stacks, 0.32 x 0.56 um on the
+  PMOS guard rings.
+- **Substrate-tap ring without Activ and pSD around its contacts.** A ring painted as `psc` alone gave 1704 Cnt.c and
+  Cnt.g2 faults (same run). Fix: a 1 um `psd` band with the `psc` 0.2 um inside it, and Metal1 over the whole band.
+- **The PMOS generator's gate bars too near the drain and source Metal2.** With `conn_gates 1` the hv PMOS generator
+  joins the gates with a Metal1+Metal2 bar 0.105 um from the ends of the full-length source and drain Metal2
+  stripes: 68 M2.b faults (same run). Fix: `viasrc 90 viadrn 90` shortens the stripes' Metal2.
+- **LVS refuses the schematic's estimated wire loads.** As for lna_stage1: lvs fails with "the schematic holds ideal
+  elements: CWSC, CWS, CWR, CWB" (signoff run signoff/replica1.toml --only drc,lvs,pex). Fix (the schematic's, not
+  yet made): leave the four out of cells/replica1.sch now that the block is drawn. With them left out of a scratch
+  copy of the netlist (build/lay-replica1/check.toml, the same configuration on that copy) lvs matches (34 devices,
+  7 ports) and DRC finds no violation. In their place extraction gives SC 39.0 fF (was 15 fF), VBG 36.8 fF (15 fF),
+  SENSE 36.4 fF (10 fF) and REF 32.0 fF (10 fF), summed over all of each net's couplings; 516.6 fF of wiring in all
+  (pex check, replica1.wiring_fF), of which about 171 fF is the seven large rppd bodies' capacitance to the
+  substrate on their own floating body nets.
+- **REF's wire was half SENSE's.** The first routing gave SENSE 31.7 fF and REF 14.9 fF (same pex run); the schematic
+  keeps equal capacitance on both pins so that the comparator's kickback stays common mode. Fix: REF's track runs
+  beside SENSE's over its whole length: 36.4 fF against 32.0 fF.
