@@ -133,5 +133,14 @@ C {lab_pin.sym} 1520 230 0 0 {name=l193 sig_type=std_logic lab=VSS}
 T {RDD: rppd w 20 um l 0.7 um, 12.6 Ohm each (res_typ, by .op): 6.3 Ohm in all. The stage returns to ground through a few pH;} 1400 270 0 0 0.2 0.2 {}
 T {with a lossless decoupling the CB bases' common mode sees that inductance and the stage's common mode oscillates} 1400 290 0 0 0.2 0.2 {}
 T {(cmstab fast_cold code 31, hand runs: mu_cm -1.77 at 214 GHz without RDD; 1.09 with it). The differential mode does not see VC.} 1400 310 0 0 0.2 0.2 {}
-
-T {No estimated wire loads here: the block is drawn (layout/lna_stage1.tcl) and its capacitance is extracted.} 1700 10 0 0 0.2 0.2 {}
+C {capa.sym} 1700 50 0 0 {name=CWE value=8f}
+C {lab_pin.sym} 1700 20 0 0 {name=l79 sig_type=std_logic lab=E}
+C {lab_pin.sym} 1700 80 0 0 {name=l80 sig_type=std_logic lab=VSS}
+T {estimated wire load, emitter bus} 1740 10 0 0 0.2 0.2 {}
+C {capa.sym} 1800 50 0 0 {name=CWXP value=4f}
+C {lab_pin.sym} 1800 20 0 0 {name=l81 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 1800 80 0 0 {name=l82 sig_type=std_logic lab=VSS}
+T {estimated wire load, Q1-Q2 joint} 1840 10 0 0 0.2 0.2 {}
+C {capa.sym} 1900 50 0 0 {name=CWXN value=4f}
+C {lab_pin.sym} 1900 20 0 0 {name=l83 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 1900 80 0 0 {name=l84 sig_type=std_logic lab=VSS}

@@ -25,7 +25,7 @@ import numpy as np
 from scipy.optimize import minimize
 
 from ridgeband import rf
-from tune import chain, kit, stages
+from tune import chain, kit, lumped, stages
 
 ROOT = kit.ROOT
 CELL_DIR = Path(os.environ.get("RIDGEBAND_CELL_DIR", ROOT / "spice"))
@@ -33,13 +33,27 @@ CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 VCAS_DROP = 0.06
 I_INST = 1.0e-3
 # network: (cell, [(parameter, first-cut value, low, high)])
-# start values: the networks of the schematic chain's fit (docs/tuning.md, first fit)
+# start values (--start first): the first cut's networks; --start chain takes the chain's own instance lines
 NETWORKS = [
-    ("balun_in", [("lp", 61.4e-12, 20e-12, 250e-12), ("ls", 95.8e-12, 20e-12, 250e-12), ("k", 0.848, 0.60, 0.85)]),
-    ("xfmr", [("lp", 118.8e-12, 20e-12, 250e-12), ("ls", 39.0e-12, 15e-12, 250e-12), ("k", 0.602, 0.60, 0.85)]),
-    ("xfmr", [("lp", 88.4e-12, 20e-12, 250e-12), ("ls", 15.0e-12, 15e-12, 250e-12), ("k", 0.780, 0.60, 0.85)]),
-    ("balun_out", [("lp", 169.2e-12, 20e-12, 250e-12), ("ls", 51.0e-12, 15e-12, 250e-12), ("k", 0.783, 0.60, 0.85)]),
+    ("balun_in", [("lp", 60.6e-12, 20e-12, 250e-12), ("ls", 77.2e-12, 20e-12, 250e-12), ("k", 0.70, 0.60, 0.85)]),
+    ("xfmr", [("lp", 89.9e-12, 20e-12, 250e-12), ("ls", 24.6e-12, 15e-12, 250e-12), ("k", 0.70, 0.60, 0.85)]),
+    ("xfmr", [("lp", 75.5e-12, 20e-12, 250e-12), ("ls", 37.2e-12, 15e-12, 250e-12), ("k", 0.70, 0.60, 0.85)]),
+    ("balun_out", [("lp", 93.7e-12, 20e-12, 250e-12), ("ls", 25.8e-12, 15e-12, 250e-12), ("k", 0.70, 0.60, 0.85)]),
 ]
+CHAIN_INSTANCES = ["xbi", "xt12", "xt23", "xbo"]      # NAMES' instances in spice/ridgeband_lna.spice
+
+
+def chain_values():
+    """lp, ls, k of the four networks as the chain's instance lines set them, in NETWORKS' order."""
+    text = (ROOT / "spice/ridgeband_lna.spice").read_text()
+    values = []
+    for inst in CHAIN_INSTANCES:
+        lines = [l for l in text.splitlines() if l.split() and l.split()[0].lower() == inst]
+        if len(lines) != 1:
+            raise ValueError(f"expected one {inst} line in the chain, found {len(lines)}")
+        params = dict(w.split("=", 1) for w in lines[0].split() if "=" in w)
+        values += [lumped.number(params["lp"]), lumped.number(params["ls"]), float(params["k"])]
+    return values
 NAMES = ["balun_in", "xfmr12", "xfmr23", "balun_out"]
 SWEEP = {"f1": 20e9, "f2": 300e9, "step": 2e9}     # the stage runs' .sp sweep
 BAND = (100e9, 200e9)                               # mu_band's band
@@ -139,12 +153,13 @@ def main(argv):
     ap = argparse.ArgumentParser()
     ap.add_argument("--evals", type=int, default=3000)
     ap.add_argument("--starts", type=int, default=4)
+    ap.add_argument("--start", choices=("first", "chain"), default="first")
     args = ap.parse_args(argv[1:])
     data = stage_data(ROOT / "build/tune/fit")
-    x0 = pack([v for _, params in NETWORKS for _, v, _, _ in params])
+    x0 = pack(chain_values() if args.start == "chain" else [v for _, params in NETWORKS for _, v, _, _ in params])
     print(f"# tune.fit: {args.starts} starts, {args.evals} evaluations each (Nelder-Mead), seed 1; stage netlists "
           + ", ".join(str(stages.netlist(k).relative_to(ROOT)) for k in stages.KINDS))
-    report(x0, data, "start values")
+    report(x0, data, f"start values ({args.start})")
     rng = np.random.default_rng(1)
     best = None
     for start in range(args.starts):

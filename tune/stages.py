@@ -13,6 +13,7 @@ donoise) gives S, the noise-current correlation Cy (A^2/Hz, one-sided) and NFmin
 shipped (sw_nqs = 0: excess phase off).
 """
 
+import os
 import sys
 from pathlib import Path
 
@@ -34,10 +35,15 @@ def ptat(corner):
 
 
 def netlist(kind):
-    """The stage's netlist: signoff's extraction where the block is drawn (build/extracted/<kind>.spice, which
-    `signoff extract` writes and `make tune` makes first), the xschem netlist otherwise."""
-    drawn = ROOT / "build/extracted" / f"{kind}.spice"
-    return drawn if drawn.exists() else ROOT / "build/xschem" / f"{kind}.spice"
+    """The stage's netlist: the xschem netlist, or signoff's extraction of the drawn block
+    (build/extracted/<kind>.spice, which `signoff extract` writes) when RIDGEBAND_EXTRACTED lists the kind
+    (comma-separated; `make tune-drawn` sets it). A listed kind with no extraction fails."""
+    if kind in os.environ.get("RIDGEBAND_EXTRACTED", "").split(","):
+        drawn = ROOT / "build/extracted" / f"{kind}.spice"
+        if not drawn.exists():
+            raise FileNotFoundError(f"{drawn}: run `signoff extract` for the drawn {kind} first")
+        return drawn
+    return ROOT / "build/xschem" / f"{kind}.spice"
 
 
 def deck(corner, kind, n_inst, points, f1=100e9, f2=200e9, step=1e9):
