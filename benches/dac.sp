@@ -52,7 +52,9 @@ xdut out ibias d4 d3 d2 d1 d0 h en vddl 0 bias_dac1
 VM pd out 0
 xrep pd vb sense ref vcc vddl 0 replica1
 xbf vb vbt 0 bb_feed
-xst vbt vbt c1 c1 vc1 0 lna_stage1
+xst vbt vbt c1 c1 vc1 vss_st lna_stage1
+* the stage's tail on a 0 V meter: stage 1's Q1 collector current is its tail current less its base current
+vmt vss_st 0 0
 xcf vcc c1 0 cc_feed
 xvb vcasl vcc en 0 vcas_bias
 xvf vcasl vc1 0 vcas_feed
@@ -60,7 +62,7 @@ xvf vcasl vc1 0 vcas_feed
 .control
 set num_threads=1
 save v(vddl) i(vm) v(out) v(xrep.eref) v(xdut.s4) v(xdut.s3) v(xdut.sbase) v(xdut.s0) v(xdut.sh) @biref1[i] v(ref)
-+ @q.xst.xq1p0.qnpn13g2[ic] @q.xst.xq1p1.qnpn13g2[ic] @q.xst.xq1p2.qnpn13g2[ic] @q.xst.xq1p3.qnpn13g2[ic] @q.xst.xq1n0.qnpn13g2[ic] @q.xst.xq1n1.qnpn13g2[ic] @q.xst.xq1n2.qnpn13g2[ic] @q.xst.xq1n3.qnpn13g2[ic]
++ i(vmt) l.xbf.lr#branch
 op
 let vddl_now = v(vddl)
 setplot const
@@ -97,7 +99,7 @@ while k < 32
   let shi = vecmax(vs)
   let vo = v(out)
   let ve = v(xrep.eref)
-  let ist = @q.xst.xq1p0.qnpn13g2[ic] + @q.xst.xq1p1.qnpn13g2[ic] + @q.xst.xq1p2.qnpn13g2[ic] + @q.xst.xq1p3.qnpn13g2[ic] + @q.xst.xq1n0.qnpn13g2[ic] + @q.xst.xq1n1.qnpn13g2[ic] + @q.xst.xq1n2.qnpn13g2[ic] + @q.xst.xq1n3.qnpn13g2[ic]
+  let ist = i(vmt) - l.xbf.lr#branch
   let itg = 8 * (@biref1[i] + v(ref) / 100e3)
   set tp = $curplot
   setplot const

@@ -1,7 +1,12 @@
 * replica bench: .op of all three bias paths at the trim codes (target), ratio_err_pct = the largest
-* |I_core / (N I_replica) - 1| over the stages, in percent. I_core: the summed collector current of the stage's
-* common-emitter devices (8, 10, 10 instances); I_replica: the summed collector current of its replica (4, 5, 5
-* instances); N = 2. References: the fixture's, proportional to absolute temperature.
+* |I_core / (N I_replica) - 1| over the stages, in percent; N = 2. Measured by nets, so a drawn block's extraction
+* (whose devices are renumbered) reads the same way:
+*   I_core: the stage's common-emitter collector currents (8, 10, 10 instances) = the stage's tail current (its
+*     ground return's branch, gnd_return) less the Q1 base currents (its base feed's route branch, bb_feed);
+*   I_replica: the replica's collector current (4, 5, 5 instances) = the current through R_sense = the replica's
+*     VDDL current (its vddl_feed's branch: R_sense and R_ref are the only loads on it) less the reference current
+*     through R_ref (the current that the bench sinks at IREFk: its source and its 100 kOhm shunt).
+* References: the fixture's, proportional to absolute temperature.
 * Also printed (not figures): each stage's signed error s1..s3 (%), Q1's and Q_rep's collector-emitter voltages
 * (their tracking, design review R6), the sense drop, the cascode base line's distance under VCC (vcas_drop) and
 * Q2's collector-emitter voltage (vce_q2_k, at most 1.6 V).
@@ -14,16 +19,16 @@ rl RFOUT 0 50
 echo "trim_codes $&c1 $&c2 $&c3"
 .include benches/set_codes.inc
 op
-let icore1 = @q.xdut.xs1.xq1p0.qnpn13g2[ic] + @q.xdut.xs1.xq1p1.qnpn13g2[ic] + @q.xdut.xs1.xq1p2.qnpn13g2[ic] + @q.xdut.xs1.xq1p3.qnpn13g2[ic] + @q.xdut.xs1.xq1n0.qnpn13g2[ic] + @q.xdut.xs1.xq1n1.qnpn13g2[ic] + @q.xdut.xs1.xq1n2.qnpn13g2[ic] + @q.xdut.xs1.xq1n3.qnpn13g2[ic]
-let irep1 = @q.xdut.xr1.xqrep0.qnpn13g2[ic] + @q.xdut.xr1.xqrep1.qnpn13g2[ic] + @q.xdut.xr1.xqrep2.qnpn13g2[ic] + @q.xdut.xr1.xqrep3.qnpn13g2[ic]
+let icore1 = l.xdut.xgs1.lg#branch - l.xdut.xbf1.lr#branch
+let irep1 = l.xdut.xvl1.lr#branch - @biref1[i] - v(iref1) / 100e3
 let s1 = 100 * (icore1 / (2 * irep1) - 1)
 let e1 = abs(s1)
-let icore2 = @q.xdut.xs2.xq1p0.qnpn13g2[ic] + @q.xdut.xs2.xq1p1.qnpn13g2[ic] + @q.xdut.xs2.xq1p2.qnpn13g2[ic] + @q.xdut.xs2.xq1p3.qnpn13g2[ic] + @q.xdut.xs2.xq1p4.qnpn13g2[ic] + @q.xdut.xs2.xq1n0.qnpn13g2[ic] + @q.xdut.xs2.xq1n1.qnpn13g2[ic] + @q.xdut.xs2.xq1n2.qnpn13g2[ic] + @q.xdut.xs2.xq1n3.qnpn13g2[ic] + @q.xdut.xs2.xq1n4.qnpn13g2[ic]
-let irep2 = @q.xdut.xr2.xqrep0.qnpn13g2[ic] + @q.xdut.xr2.xqrep1.qnpn13g2[ic] + @q.xdut.xr2.xqrep2.qnpn13g2[ic] + @q.xdut.xr2.xqrep3.qnpn13g2[ic] + @q.xdut.xr2.xqrep4.qnpn13g2[ic]
+let icore2 = l.xdut.xgs2.lg#branch - l.xdut.xbf2.lr#branch
+let irep2 = l.xdut.xvl2.lr#branch - @biref2[i] - v(iref2) / 100e3
 let s2 = 100 * (icore2 / (2 * irep2) - 1)
 let e2 = abs(s2)
-let icore3 = @q.xdut.xs3.xq1p0.qnpn13g2[ic] + @q.xdut.xs3.xq1p1.qnpn13g2[ic] + @q.xdut.xs3.xq1p2.qnpn13g2[ic] + @q.xdut.xs3.xq1p3.qnpn13g2[ic] + @q.xdut.xs3.xq1p4.qnpn13g2[ic] + @q.xdut.xs3.xq1n0.qnpn13g2[ic] + @q.xdut.xs3.xq1n1.qnpn13g2[ic] + @q.xdut.xs3.xq1n2.qnpn13g2[ic] + @q.xdut.xs3.xq1n3.qnpn13g2[ic] + @q.xdut.xs3.xq1n4.qnpn13g2[ic]
-let irep3 = @q.xdut.xr3.xqrep0.qnpn13g2[ic] + @q.xdut.xr3.xqrep1.qnpn13g2[ic] + @q.xdut.xr3.xqrep2.qnpn13g2[ic] + @q.xdut.xr3.xqrep3.qnpn13g2[ic] + @q.xdut.xr3.xqrep4.qnpn13g2[ic]
+let icore3 = l.xdut.xgs3.lg#branch - l.xdut.xbf3.lr#branch
+let irep3 = l.xdut.xvl3.lr#branch - @biref3[i] - v(iref3) / 100e3
 let s3 = 100 * (icore3 / (2 * irep3) - 1)
 let e3 = abs(s3)
 let ratio_err = e1

@@ -13,7 +13,8 @@ Notes the log keeps: each enable's codes and currents, the device, terminal pair
 base line's start-up (VCC - VCAS before and after each enable), the disabled supply currents.
 References: IBIAS and IREF1..3 are the AC fixture's own lines (benches/lna_fixture.inc), copied into this deck, so
 both draw the same: proportional to absolute temperature (a constant-gm reference, as the IP expects).
-Stage current: the summed collector current of the stage's common-emitter transistors (Q1), probed on each device.
+Stage current: the summed collector current of the stage's common-emitter transistors (Q1, the npn13G2 devices whose
+emitter is the stage's tail node E), probed on each device.
 Target: 8 I_REF for every stage (replica N = 2 core instances per replica instance, R_ref = 4 R_sense), I_REF being
 the current that the bench draws from the pin (the reference source's own current, read in the run, plus its shunt's).
 The noise of this clocked circuit is not simulated here (ngspice devices are silent in transient).
@@ -254,15 +255,17 @@ def main(mode):
     lv_pairs = set()
     lv_devices = []               # (instance, model, {terminal: node})
     for inst, model, nodes in leaves:
-        m = re.fullmatch(r"xdut\.xs([123])\.(xq1[pn]\d+)", inst)
-        if m and model == "npn13g2":
+        # a common-emitter device (Q1) is a stage's npn13G2 whose emitter is the stage's tail node E: found by its
+        # nodes, not its name, since an extracted stage's devices are renumbered
+        m = re.fullmatch(r"xdut\.xs([123])\.\w+", inst)
+        if m and model == "npn13g2" and nodes[2] == f"xdut.xs{m[1]}.e":
             q1[int(m[1])].append(f"@q.{inst}.qnpn13g2[ic]")
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             d, g, s, b = nodes[:4]
             lv_pairs |= {tuple(sorted(p)) for p in ((d, g), (d, s), (d, b), (g, s), (g, b), (s, b)) if p[0] != p[1]}
             lv_devices.append((inst, model, dict(zip("dgsb", (d, g, s, b)))))
-    if not all(q1.values()):
-        fail(f"no common-emitter devices found in a stage: {q1}")
+    if [len(q1[k]) for k in (1, 2, 3)] != [8, 10, 10]:
+        fail(f"expected 8, 10, 10 common-emitter devices in the stages, found {q1}")
     path = folder / f"{mode}.sp"
     path.write_text(deck(mode, vddl, lv_pairs, [q1[k] for k in (1, 2, 3)]))
     pairs = sorted(lv_pairs)

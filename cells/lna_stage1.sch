@@ -124,15 +124,15 @@ C {sg13g2_pr/cap_cmim.sym} 1520 50 0 0 {name=CCD1 model=cap_cmim w=15e-6 l=15e-6
 C {lab_pin.sym} 1520 20 0 0 {name=l77 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 1520 80 0 0 {name=l78 sig_type=std_logic lab=VCD1}
 T {VCAS decoupling: 2 x cap_cmim 15 x 15 um (~0.7 pF), each in series with RDD: a damped decoupling for the CB bases' common mode} 1400 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RDD0 w=20e-6 l=0.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RDD0 w=20e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 170 0 0 {name=l190 sig_type=std_logic lab=VCD0}
 C {lab_pin.sym} 1400 230 0 0 {name=l191 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1520 200 0 0 {name=RDD1 w=20e-6 l=0.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1520 200 0 0 {name=RDD1 w=20e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 170 0 0 {name=l192 sig_type=std_logic lab=VCD1}
 C {lab_pin.sym} 1520 230 0 0 {name=l193 sig_type=std_logic lab=VSS}
-T {RDD: rppd w 20 um l 0.7 um, 12.6 Ohm each (res_typ, by .op): 6.3 Ohm in all. The stage returns to ground through a few pH;} 1400 270 0 0 0.2 0.2 {}
+T {RDD: rppd w 20 um l 1.4 um, ~22 Ohm each (12.6 Ohm at l 0.7 um, res_typ, by .op): ~11 Ohm in all. The stage returns to ground through a few pH;} 1400 270 0 0 0.2 0.2 {}
 T {with a lossless decoupling the CB bases' common mode sees that inductance and the stage's common mode oscillates} 1400 290 0 0 0.2 0.2 {}
-T {(cmstab fast_cold code 31, hand runs: mu_cm -1.77 at 214 GHz without RDD; 1.09 with it). The differential mode does not see VC.} 1400 310 0 0 0.2 0.2 {}
+T {(cmstab fast_cold code 31, hand runs: mu_cm -1.77 at 214 GHz without RDD, 1.09 with 12.6 Ohm; with the networks refitted for the drawn stage 1, -2.35 at 202 GHz with 12.6 Ohm, 1.09 with l 1.4 um). The differential mode does not see VC.} 1400 310 0 0 0.2 0.2 {}
 C {capa.sym} 1700 50 0 0 {name=CWE value=8f}
 C {lab_pin.sym} 1700 20 0 0 {name=l79 sig_type=std_logic lab=E}
 C {lab_pin.sym} 1700 80 0 0 {name=l80 sig_type=std_logic lab=VSS}

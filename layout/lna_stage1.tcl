@@ -146,19 +146,22 @@ place $cc CCD1 $xcc $yc h
 rect metal6 -1.05 [expr {$ys-1.05}] 1.05 [expr {$yc+1.0}]
 rect metal6 [expr {-$xcc+7.0}] [expr {$yc-1.0}] [expr {$xcc-7.0}] [expr {$yc+1.0}]
 
-# RDD0 | RDD1 (w 20, l 0.7) above the caps; R2 (bottom) is VCD, R1 (top) goes to the guard ring (VSS)
-set rdd [gen rppd w 20 l 0.7 bar 0]
-set yrd [expr {$yc + 8.1 + 2.2}]
+# RDD0 | RDD1 (w 20, l 1.4: ~22 Ohm, the damping the refitted networks need) above the caps; R2 (bottom) is VCD,
+# R1 (top) goes to the guard ring (VSS). dl: how far each end sits beyond where an l 0.7 body put it.
+set rdl 1.4
+set dl [expr {($rdl - 0.7) / 2.0}]
+set rdd [gen rppd w 20 l $rdl bar 0]
+set yrd [expr {$yc + 8.1 + 2.2 + $dl}]
 foreach s {-1 1} name {0 1} {
     set x [expr {$s*$xcc}]
     place $rdd RDD$name $x $yrd
-    rect metal1 [expr {$x-1.0}] [expr {$yrd+0.735}] [expr {$x+1.0}] [expr {$yrd+1.26}]
+    rect metal1 [expr {$x-1.0}] [expr {$yrd+0.735+$dl}] [expr {$x+1.0}] [expr {$yrd+1.26+$dl}]
     # VCD: a Metal5 tab off the bottom plate's outer side, a stack down to Metal2, up to R2
     set xt [expr {$s*($xcc+9.8)}]
     rect metal5 [expr {$xt-0.8}] [expr {$yc-0.8}] [expr {$xt+0.8}] [expr {$yc+0.8}]
     rect metal5 [expr {min($xt, $s*($xcc+7.9))}] [expr {$yc-0.8}] [expr {max($xt, $s*($xcc+7.9))}] [expr {$yc+0.8}]
     place $v25 VD$name $xt $yc
-    rect metal2 [expr {$xt-0.4}] [expr {$yc-0.3}] [expr {$xt+0.4}] [expr {$yrd-0.405}]
+    rect metal2 [expr {$xt-0.4}] [expr {$yc-0.3}] [expr {$xt+0.4}] [expr {$yrd-0.405-$dl}]
     # VSS: the guard ring out to the outer edge's VSS line
     rect metal1 [expr {min($s*$xv, $s*($xcc+10.48))}] [expr {$yrd-0.3}] \
                 [expr {max($s*$xv, $s*($xcc+10.48))}] [expr {$yrd+0.3}]
@@ -167,7 +170,7 @@ foreach s {-1 1} name {0 1} {
 rect metal1 [expr {-$xv}] [expr {$yr-2.9}] [expr {-$xv+1.0}] [expr {$yrd+0.3}]
 rect metal1 [expr {$xv-1.0}] [expr {$yr-2.9}] $xv [expr {$yrd+0.3}]
 # VCAS: RCD's R1 up the centre line (between RDD0 and RDD1) to the top edge
-set ytop [expr {$yrd + 2.2}]
+set ytop [expr {$yrd + 2.2 + $dl}]
 rect metal2 -0.3 [expr {$yrc+0.305}] 0.3 $ytop
 
 # ---- ports, on metal in the top cell, in the schematic's order --------------------------------------

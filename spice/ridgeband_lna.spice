@@ -5,20 +5,20 @@
 * Each stage has its own bias loop: bias_dac -> replica (mirror, Q_ref, R_feed, Q_rep, R_sense, R_ref) -> strongarm.
 * Port order: RF, supplies, enable and references, the codes (D1 = stage 1, MSB first), half cells, comparator
 * clock, comparator decisions.
-* Networks (lp, ls in pH, k stated per instance, Q = 20 at 140 GHz in every winding): the fit of `make tune`
-* (tune/fit.py), recorded with its run in docs/tuning.md ("The fit of the four networks"): slow_hot gain with stage 1
-* noise-matched, S11, bandwidth and fast_cold stability held by penalties; bias as the IP runs it (PTAT reference,
+* Networks (lp, ls in pH, k stated per instance, Q = 20 at 140 GHz in every winding): the fit of `make tune-drawn`
+* (tune/fit.py with stage 1 as extracted from its layout), recorded with its run in docs/tuning.md ("The fit with
+* stage 1 drawn"): slow_hot gain with stage 1 noise-matched, S11, bandwidth and fast_cold stability held by penalties; bias as the IP runs it (PTAT reference,
 * VCAS 60 mV under VCC). Every k lies in the stated 0.6 to 0.85 of stacked top-metal windings.
 .subckt ridgeband_lna RFIN RFOUT VCC VDDL GND EN IBIAS IREF1 IREF2 IREF3
 + D14 D13 D12 D11 D10 D24 D23 D22 D21 D20 D34 D33 D32 D31 D30 H1 H2 H3 CLKC CMP1 CMP2 CMP3
 * ---- RF path (each block returns to GND through its own gnd_return: local nets g*)
-xbi RFIN b1p b1n vb1 gbi balun_in lp=61.4p ls=95.8p k=0.848
+xbi RFIN b1p b1n vb1 gbi balun_in lp=54.8p ls=88.5p k=0.850
 xs1 b1p b1n c1p c1n vc1 gs1 lna_stage1
-xt12 c1p c1n cc1 b2p b2n vb2 gt12 xfmr lp=118.8p ls=39.0p k=0.602
+xt12 c1p c1n cc1 b2p b2n vb2 gt12 xfmr lp=97.1p ls=37.1p k=0.600
 xs2 b2p b2n c2p c2n vc2 gs2 lna_stage
-xt23 c2p c2n cc2 b3p b3n vb3 gt23 xfmr lp=88.4p ls=15.0p k=0.780
+xt23 c2p c2n cc2 b3p b3n vb3 gt23 xfmr lp=86.5p ls=15.0p k=0.813
 xs3 b3p b3n c3p c3n vc3 gs3 lna_stage
-xbo c3p c3n cc3 RFOUT gbo balun_out lp=169.2p ls=51.0p k=0.783
+xbo c3p c3n cc3 RFOUT gbo balun_out lp=169.5p ls=50.6p k=0.791
 * ---- collector, base and cascode-base feeds, one each per stage
 xcf1 VCC cc1 gcf1 cc_feed
 xcf2 VCC cc2 gcf2 cc_feed
@@ -34,9 +34,12 @@ xvf3 vcasl vc3 gvf3 vcas_feed
 xd1 idac1 IBIAS D14 D13 D12 D11 D10 H1 EN VDDL gd1 bias_dac1
 xd2 idac2 IBIAS D24 D23 D22 D21 D20 H2 EN VDDL gd2 bias_dac
 xd3 idac3 IBIAS D34 D33 D32 D31 D30 H3 EN VDDL gd3 bias_dac
-xr1 idac1 vbr1 sense1 IREF1 VCC VDDL gr1 replica1
-xr2 idac2 vbr2 sense2 IREF2 VCC VDDL gr2 replica
-xr3 idac3 vbr3 sense3 IREF3 VCC VDDL gr3 replica
+xr1 idac1 vbr1 sense1 IREF1 VCC vddlr1 gr1 replica1
+xr2 idac2 vbr2 sense2 IREF2 VCC vddlr2 gr2 replica
+xr3 idac3 vbr3 sense3 IREF3 VCC vddlr3 gr3 replica
+xvl1 VDDL vddlr1 vddl_feed
+xvl2 VDDL vddlr2 vddl_feed
+xvl3 VDDL vddlr3 vddl_feed
 xc1 IREF1 sense1 CLKC CMP1 VDDL gc1 strongarm
 xc2 IREF2 sense2 CLKC CMP2 VDDL gc2 strongarm
 xc3 IREF3 sense3 CLKC CMP3 VDDL gc3 strongarm
