@@ -292,3 +292,23 @@ copies of the cell (nominal models unless seeds are named, kept in build/h-comp-
 - **REF's wire was half SENSE's.** The first routing gave SENSE 31.7 fF and REF 14.9 fF (same pex run); the schematic
   keeps equal capacitance on both pins so that the comparator's kickback stays common mode. Fix: REF's track runs
   beside SENSE's over its whole length: 36.4 fF against 32.0 fF.
+
+## Drawn blocks in the chain
+
+- **Extraction renumbers the devices, so probes by name failed.** With the drawn stage 1 and replica in the chain's
+  configuration, the dac bench's `@q.xst.xq1p0.qnpn13g2[ic]` voided every run ("RHS ... error", signoff run of
+  signoff/bias_dac1.toml, 2026-12-23): netgen merges parallel npn13G2 instances, and their names are lost (Q_ref,
+  alone, keeps its own). Fix: the benches read currents by nets. The replica bench takes a stage's Q1 collector
+  current as its tail current (its gnd_return's inductor branch) less its base current (its bb_feed route's
+  branch), and the replica's as its VDDL current (a new vddl_feed route per replica, R_sense and R_ref its only
+  loads) less the reference current that the bench sinks; the dac bench puts stage 1's tail on a 0 V meter; the
+  wake bench finds Q1 by its nodes (an npn13G2 of the stage whose emitter is the tail node E). Net-based and
+  device-based reads at tt, nominal: stage errors +0.31% against +0.25% (hand runs; the vddl_feed's drop moves
+  Q_rep's Vce by a few mV).
+- **The refitted networks made the common mode oscillate again** (cmstab fast_cold -2.35 at 202 GHz with RDD at
+  12.6 Ohm, stage 2's pair among others, hand run). Fix: RDD doubled in length (~22 Ohm) in both stage cells and in
+  stage 1's drawing: 1.09 at tt and fast_cold. The planted fault now leaves RDD out of lna_stage only (stages 2 and
+  3; stage 1 is simulated as drawn): 0.827 at fast_cold (hand run of the patched copy).
+- **The drawn DAC slows the transient.** The wake bench took ~13 minutes a corner with the three blocks extracted
+  (hand runs at tt and fast_cold), against ~3 minutes on the schematic: the extracted DAC has its 357 sink units and
+  265 hv fingers as separate devices, and ~2.4 pF of wiring capacitance in ~ hundreds of capacitors.

@@ -266,3 +266,120 @@ What it shows:
   fast_cold c0   gain  41.31 dB  bw   26.0 GHz  S11 -11.87 dB  NF  4.85 dB  mu(100-200) 1.120  mu(20-300) 1.088
   fast_cold c31  gain  48.14 dB  bw   27.9 GHz  S11 -15.02 dB  NF  4.67 dB  mu(100-200) 1.116  mu(20-300) 1.088
 ```
+
+## The fit with stage 1 drawn
+
+The same fit with stage 1 as signoff extracts its layout (`RIDGEBAND_EXTRACTED=lna_stage1 python3 -m tune.fit
+--evals 3000 --starts 6 --start chain`, which `make tune-drawn` runs after `signoff extract`), 2026-12-23, started
+from the chain's networks of the fit above. The chain carries its "best" values since the drawn blocks went into
+the chain's configuration.
+
+What it shows:
+- With the schematic fit's networks, the drawn stage 1 cost the chain 1.5 dB at slow_hot (sp bench, hand run:
+  16.56 dB against 18.05 dB; NF 10.37 against 9.70 dB) although the stage alone keeps its gain (stage1 bench:
+  9.28 dB at slow_hot against 8.82 dB in the per-stage tables): its ports' capacitances moved the networks' match.
+  Refitted, the cascade gives 17.95 dB and NF 9.80 dB at slow_hot.
+- The new networks moved the common mode: cmstab at fast_cold fell to -2.35 (stage 2's pair and stage-1 bases to
+  stage-3 collectors, code 31, ~202 GHz, hand run) with RDD at 12.6 Ohm; RDD doubled in length (w 20 um, l 1.4 um,
+  ~22 Ohm) gives 1.09 (scratch copy, then the bench). The cascade sees the differential mode only.
+- Benches with the drawn blocks extracted (hand runs, 2026-12-23): sp slow_hot 17.66 dB, bandwidth 47.2 GHz,
+  S11 -16.40 dB; sp fast_cold 44.98 dB, mu_min 1.088, mu_band_min 1.117; noise slow_hot 9.85 dB; cmstab 1.090 at tt
+  and fast_cold.
+
+```
+# tune.fit: 6 starts, 3000 evaluations each (Nelder-Mead), seed 1; stage netlists build/extracted/lna_stage1.spice, build/xschem/lna_stage.spice
+## start values
+  balun_in  lp =   61.4 pH  ls =   95.8 pH  k = 0.848
+  xfmr12    lp =  118.8 pH  ls =   39.0 pH  k = 0.602
+  xfmr23    lp =   88.4 pH  ls =   15.0 pH  k = 0.780
+  balun_out lp =  169.2 pH  ls =   51.0 pH  k = 0.783
+  tt        cal  gain  32.02 dB  bw   41.8 GHz  S11 -17.26 dB  NF  6.49 dB  mu(100-200) 1.166  mu(20-300) 1.090
+  slow_hot  cal  gain  16.85 dB  bw   53.2 GHz  S11 -17.55 dB  NF 10.32 dB  mu(100-200) 1.302  mu(20-300) 1.092
+  slow_cold cal  gain  23.42 dB  bw   46.6 GHz  S11 -20.67 dB  NF  7.75 dB  mu(100-200) 1.243  mu(20-300) 1.092
+  fast_cold cal  gain  42.41 dB  bw   38.4 GHz  S11 -13.79 dB  NF  4.65 dB  mu(100-200) 1.117  mu(20-300) 1.088
+  fast_cold c0   gain  37.47 dB  bw   38.4 GHz  S11 -14.71 dB  NF  4.85 dB  mu(100-200) 1.120  mu(20-300) 1.088
+  fast_cold c31  gain  45.15 dB  bw   38.4 GHz  S11 -12.97 dB  NF  4.60 dB  mu(100-200) 1.116  mu(20-300) 1.088
+# start 0: cost -17.4454 after 3000 evaluations (Maximum number of function evaluations has been exceeded.)
+## start 0
+  balun_in  lp =   54.7 pH  ls =   88.7 pH  k = 0.850
+  xfmr12    lp =   97.0 pH  ls =   36.7 pH  k = 0.604
+  xfmr23    lp =   86.5 pH  ls =   15.0 pH  k = 0.806
+  balun_out lp =  168.6 pH  ls =   49.1 pH  k = 0.802
+  tt        cal  gain  33.55 dB  bw   33.2 GHz  S11 -16.88 dB  NF  6.31 dB  mu(100-200) 1.167  mu(20-300) 1.088
+  slow_hot  cal  gain  17.94 dB  bw   46.5 GHz  S11 -16.27 dB  NF  9.80 dB  mu(100-200) 1.306  mu(20-300) 1.089
+  slow_cold cal  gain  24.87 dB  bw   38.8 GHz  S11 -19.56 dB  NF  7.38 dB  mu(100-200) 1.246  mu(20-300) 1.089
+  fast_cold cal  gain  44.85 dB  bw   26.9 GHz  S11 -13.80 dB  NF  4.61 dB  mu(100-200) 1.118  mu(20-300) 1.086
+  fast_cold c0   gain  40.37 dB  bw   26.0 GHz  S11 -12.89 dB  NF  4.78 dB  mu(100-200) 1.121  mu(20-300) 1.086
+  fast_cold c31  gain  47.24 dB  bw   27.9 GHz  S11 -12.88 dB  NF  4.57 dB  mu(100-200) 1.117  mu(20-300) 1.086
+# start 1: cost -17.1863 after 3000 evaluations (Maximum number of function evaluations has been exceeded.)
+## start 1
+  balun_in  lp =   56.3 pH  ls =   91.8 pH  k = 0.844
+  xfmr12    lp =   97.1 pH  ls =   38.5 pH  k = 0.600
+  xfmr23    lp =   87.1 pH  ls =   15.8 pH  k = 0.836
+  balun_out lp =  185.3 pH  ls =   68.3 pH  k = 0.747
+  tt        cal  gain  33.44 dB  bw   34.7 GHz  S11 -16.17 dB  NF  6.30 dB  mu(100-200) 1.171  mu(20-300) 1.108
+  slow_hot  cal  gain  17.67 dB  bw   49.1 GHz  S11 -15.68 dB  NF  9.81 dB  mu(100-200) 1.318  mu(20-300) 1.114
+  slow_cold cal  gain  24.66 dB  bw   40.8 GHz  S11 -18.52 dB  NF  7.37 dB  mu(100-200) 1.254  mu(20-300) 1.113
+  fast_cold cal  gain  45.16 dB  bw   27.0 GHz  S11 -13.50 dB  NF  4.59 dB  mu(100-200) 1.119  mu(20-300) 1.100
+  fast_cold c0   gain  40.83 dB  bw   25.7 GHz  S11 -13.52 dB  NF  4.75 dB  mu(100-200) 1.122  mu(20-300) 1.101
+  fast_cold c31  gain  47.41 dB  bw   28.2 GHz  S11 -12.53 dB  NF  4.56 dB  mu(100-200) 1.117  mu(20-300) 1.100
+# start 2: cost -17.4551 after 3000 evaluations (Maximum number of function evaluations has been exceeded.)
+## start 2
+  balun_in  lp =   54.8 pH  ls =   88.5 pH  k = 0.850
+  xfmr12    lp =   97.1 pH  ls =   37.1 pH  k = 0.600
+  xfmr23    lp =   86.5 pH  ls =   15.0 pH  k = 0.813
+  balun_out lp =  169.5 pH  ls =   50.6 pH  k = 0.791
+  tt        cal  gain  33.60 dB  bw   33.4 GHz  S11 -17.02 dB  NF  6.32 dB  mu(100-200) 1.167  mu(20-300) 1.090
+  slow_hot  cal  gain  17.95 dB  bw   46.7 GHz  S11 -16.37 dB  NF  9.80 dB  mu(100-200) 1.305  mu(20-300) 1.091
+  slow_cold cal  gain  24.89 dB  bw   38.9 GHz  S11 -19.75 dB  NF  7.39 dB  mu(100-200) 1.245  mu(20-300) 1.091
+  fast_cold cal  gain  44.94 dB  bw   27.0 GHz  S11 -13.87 dB  NF  4.62 dB  mu(100-200) 1.118  mu(20-300) 1.088
+  fast_cold c0   gain  40.47 dB  bw   26.0 GHz  S11 -12.91 dB  NF  4.79 dB  mu(100-200) 1.121  mu(20-300) 1.088
+  fast_cold c31  gain  47.32 dB  bw   27.9 GHz  S11 -12.95 dB  NF  4.58 dB  mu(100-200) 1.116  mu(20-300) 1.088
+# start 3: cost -16.9854 after 3000 evaluations (Maximum number of function evaluations has been exceeded.)
+## start 3
+  balun_in  lp =   51.3 pH  ls =   80.5 pH  k = 0.850
+  xfmr12    lp =   98.4 pH  ls =   40.2 pH  k = 0.611
+  xfmr23    lp =   94.3 pH  ls =   16.4 pH  k = 0.770
+  balun_out lp =  169.5 pH  ls =   50.1 pH  k = 0.752
+  tt        cal  gain  33.71 dB  bw   35.4 GHz  S11 -20.19 dB  NF  6.43 dB  mu(100-200) 1.164  mu(20-300) 1.089
+  slow_hot  cal  gain  17.77 dB  bw   49.0 GHz  S11 -17.39 dB  NF  9.87 dB  mu(100-200) 1.307  mu(20-300) 1.090
+  slow_cold cal  gain  24.72 dB  bw   41.5 GHz  S11 -23.44 dB  NF  7.49 dB  mu(100-200) 1.243  mu(20-300) 1.090
+  fast_cold cal  gain  45.92 dB  bw   27.0 GHz  S11 -15.19 dB  NF  4.74 dB  mu(100-200) 1.116  mu(20-300) 1.087
+  fast_cold c0   gain  41.74 dB  bw   25.3 GHz  S11 -13.21 dB  NF  4.93 dB  mu(100-200) 1.119  mu(20-300) 1.087
+  fast_cold c31  gain  48.06 dB  bw   28.5 GHz  S11 -14.47 dB  NF  4.69 dB  mu(100-200) 1.114  mu(20-300) 1.087
+# start 4: cost -17.2568 after 3000 evaluations (Maximum number of function evaluations has been exceeded.)
+## start 4
+  balun_in  lp =   54.7 pH  ls =   88.8 pH  k = 0.850
+  xfmr12    lp =   96.6 pH  ls =   34.0 pH  k = 0.649
+  xfmr23    lp =   86.0 pH  ls =   15.2 pH  k = 0.802
+  balun_out lp =  169.1 pH  ls =   50.0 pH  k = 0.797
+  tt        cal  gain  33.39 dB  bw   33.4 GHz  S11 -17.00 dB  NF  6.32 dB  mu(100-200) 1.167  mu(20-300) 1.089
+  slow_hot  cal  gain  17.79 dB  bw   46.9 GHz  S11 -16.36 dB  NF  9.81 dB  mu(100-200) 1.305  mu(20-300) 1.090
+  slow_cold cal  gain  24.71 dB  bw   39.1 GHz  S11 -19.68 dB  NF  7.39 dB  mu(100-200) 1.245  mu(20-300) 1.090
+  fast_cold cal  gain  44.73 dB  bw   26.9 GHz  S11 -13.79 dB  NF  4.61 dB  mu(100-200) 1.118  mu(20-300) 1.087
+  fast_cold c0   gain  40.24 dB  bw   25.9 GHz  S11 -12.93 dB  NF  4.78 dB  mu(100-200) 1.121  mu(20-300) 1.087
+  fast_cold c31  gain  47.12 dB  bw   27.9 GHz  S11 -12.99 dB  NF  4.57 dB  mu(100-200) 1.116  mu(20-300) 1.087
+# start 5: cost -17.0494 after 3000 evaluations (Maximum number of function evaluations has been exceeded.)
+## start 5
+  balun_in  lp =   56.2 pH  ls =   89.2 pH  k = 0.844
+  xfmr12    lp =   96.7 pH  ls =   37.5 pH  k = 0.601
+  xfmr23    lp =   93.0 pH  ls =   23.0 pH  k = 0.707
+  balun_out lp =  170.9 pH  ls =   39.0 pH  k = 0.838
+  tt        cal  gain  33.39 dB  bw   36.9 GHz  S11 -17.34 dB  NF  6.33 dB  mu(100-200) 1.178  mu(20-300) 1.071
+  slow_hot  cal  gain  17.51 dB  bw   51.3 GHz  S11 -16.44 dB  NF  9.79 dB  mu(100-200) 1.362  mu(20-300) 1.071
+  slow_cold cal  gain  24.50 dB  bw   43.2 GHz  S11 -20.06 dB  NF  7.38 dB  mu(100-200) 1.277  mu(20-300) 1.071
+  fast_cold cal  gain  45.97 dB  bw   26.9 GHz  S11 -14.11 dB  NF  4.63 dB  mu(100-200) 1.119  mu(20-300) 1.071
+  fast_cold c0   gain  42.20 dB  bw   24.3 GHz  S11 -13.17 dB  NF  4.80 dB  mu(100-200) 1.124  mu(20-300) 1.071
+  fast_cold c31  gain  47.82 dB  bw   29.1 GHz  S11 -13.13 dB  NF  4.60 dB  mu(100-200) 1.116  mu(20-300) 1.071
+## best
+  balun_in  lp =   54.8 pH  ls =   88.5 pH  k = 0.850
+  xfmr12    lp =   97.1 pH  ls =   37.1 pH  k = 0.600
+  xfmr23    lp =   86.5 pH  ls =   15.0 pH  k = 0.813
+  balun_out lp =  169.5 pH  ls =   50.6 pH  k = 0.791
+  tt        cal  gain  33.60 dB  bw   33.4 GHz  S11 -17.02 dB  NF  6.32 dB  mu(100-200) 1.167  mu(20-300) 1.090
+  slow_hot  cal  gain  17.95 dB  bw   46.7 GHz  S11 -16.37 dB  NF  9.80 dB  mu(100-200) 1.305  mu(20-300) 1.091
+  slow_cold cal  gain  24.89 dB  bw   38.9 GHz  S11 -19.75 dB  NF  7.39 dB  mu(100-200) 1.245  mu(20-300) 1.091
+  fast_cold cal  gain  44.94 dB  bw   27.0 GHz  S11 -13.87 dB  NF  4.62 dB  mu(100-200) 1.118  mu(20-300) 1.088
+  fast_cold c0   gain  40.47 dB  bw   26.0 GHz  S11 -12.91 dB  NF  4.79 dB  mu(100-200) 1.121  mu(20-300) 1.088
+  fast_cold c31  gain  47.32 dB  bw   27.9 GHz  S11 -12.95 dB  NF  4.58 dB  mu(100-200) 1.116  mu(20-300) 1.088
+```
