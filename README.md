@@ -29,43 +29,59 @@ references and 0.12 mW the IP's own (wake bench, hand run at tt, 2026-12-22).
 
 ## Results
 
-Schematic figures (no block drawn yet), worst over the four corners and the seeded samples, from the
-`signoff run signoff/ridgeband_lna.toml` of the CI run made on a clean clone of commit a99008f on 2026-12-23,
-whose verdict was SIGNOFF OPEN (all that failed stands in signoff/pending; .ci/run exit 0). Every figure is
-schematic; none is extracted yet.
+Worst over the four corners and the seeded samples, from the `signoff run signoff/ridgeband_lna.toml` of the CI run
+made on a clean clone of commit e26810b on 2026-12-23, whose verdict was SIGNOFF OPEN (all that failed stands in
+signoff/pending; .ci/run exit 0). In that run stage 1 (lna_stage1), its DAC (bias_dac1) and its replica (replica1)
+are drawn and simulated as signoff extracts them (capacitance); every other block is its schematic (stages 2 and 3,
+their DACs and replicas, the comparators, vcas_bias) or a lumped model (windings, feeds, returns), as the plan has
+it. So "extracted" below means: with stage 1's core extracted.
 
-| row | limit | worst figure | where | status |
+| row | limit | worst figure | where | netlist | status |
+|---|---|---|---|---|---|
+| gain | >= 15 dB | 17.66 dB (tt 34.2) | slow_hot | extracted | met |
+| bandwidth | >= 20 GHz | 27.00 GHz | fast_cold | extracted | met |
+| input_match | <= -8 dB | -13.85 dB | fast_cold | extracted | met |
+| stability | >= 1 | 1.088 (mu_band_min, 100-200 GHz: 1.117, hand run) | fast_cold | extracted | met |
+| cm_stability | >= 1 | 1.0899 | every corner and code | extracted | met |
+| noise_figure | <= 11 dB | 9.85 dB | slow_hot | extracted | met (stretch 8 dB missed) |
+| function_tt | >= 15 dB | 33.38 dB | tt | extracted | met |
+| function | >= 15 dB | 17.46 dB | slow_hot | extracted | met |
+| wake_time | <= 1500 ns | 960.4 ns | slow_cold | extracted | met |
+| wake_settled | <= 2 % | 0.058 % | fast_cold | extracted | met |
+| final_codes_gain | <= 1 dB | 0.293 dB | fast_cold | extracted | met |
+| calibrated_current | <= 5 % | 3.28 % | tt sample 3 | extracted | met |
+| startup | >= 2 | 2 | all | extracted | met |
+| lv_stress | <= 1.32 V | 1.3105 V | fast_cold | extracted | met |
+| power | <= 105 mW | 84.79 mW | tt | extracted | met |
+| dac_span | >= 30 % | 30.37 % | slow_cold sample 14 | extracted | met |
+| quantisation | <= 2 % | 1.977 % | fast_cold sample 8 | extracted | met |
+| comparator_offset | +-1.5 % | -0.90 % (3 sigma, 30 samples) | fast_cold | schematic (not drawn) | met |
+| ratio_error | <= 2 % | 3.92 % (2.52 % on the schematic, run of a99008f) | slow_hot sample 5 | extracted | open: three attempts (docs/attempts/ratio_error.md) |
+| model, logic and flow rows | | not built | | | open |
+
+The drawn blocks, each judged alone in its own configuration in the same CI run (SIGNOFF PASS each): DRC 0 in the
+kit's KLayout deck, LVS match, capacitance extracted.
+
+| block | configuration | area | wiring | its row |
 |---|---|---|---|---|
-| gain | >= 15 dB | 18.05 dB (tt 34.2) | slow_hot | met |
-| bandwidth | >= 20 GHz | 27.05 GHz | fast_cold | met |
-| input_match | <= -8 dB | -13.77 dB | fast_cold | met |
-| stability | >= 1 | 1.088 (mu_band_min, 100-200 GHz: 1.116, hand run) | fast_cold | met |
-| cm_stability | >= 1 | 1.0908 | every corner and code | met |
-| noise_figure | <= 11 dB | 9.70 dB (tt 6.32) | slow_hot | met (stretch 8 dB missed) |
-| function_tt | >= 15 dB | 34.03 dB | tt | met |
-| function | >= 15 dB | 17.85 dB | slow_hot | met |
-| wake_time | <= 1500 ns | 960.4 ns | slow_hot | met |
-| wake_settled | <= 2 % | 0.0003 % | slow_hot | met |
-| final_codes_gain | <= 1 dB | 0.323 dB | fast_cold | met |
-| calibrated_current | <= 5 % | 2.44 % | fast_cold sample 6 | met |
-| startup | >= 2 | 2 | all | met |
-| lv_stress | <= 1.32 V | 1.3101 V | fast_cold | met |
-| power | <= 105 mW | 84.79 mW | tt | met |
-| dac_span | >= 30 % | 30.39 % | slow_cold sample 15 | met |
-| quantisation | <= 2 % | 1.981 % | fast_cold sample 11 | met |
-| comparator_offset | +-1.5 % | -0.90 % (3 sigma, 30 samples) | fast_cold | met |
-| ratio_error | <= 2 % | 2.52 % | slow_cold sample 18 | open: three attempts (docs/attempts/ratio_error.md) |
-| model, logic and flow rows | | not built | | open |
+| lna_stage1 (layout/lna_stage1.tcl) | signoff/lna_stage1.toml | 3247 um2 | 95.6 fF | stage1_gain: 140 GHz MAG 9.28 dB at slow_hot (>= 8) |
+| bias_dac1 (layout/bias_dac1.tcl) | signoff/bias_dac1.toml | 8187 um2 | 2390 fF | dac1_span: 30.54% at slow_hot (>= 30) |
+| replica1 (layout/replica1.tcl) | signoff/replica1.toml | 18831 um2 | 517 fF | replica1_ratio: 0.37% nominal (<= 2) |
 
-The planted faults (tests/faults: the stages' CB-base damping left out, the base feed's damping left out) each
-fail cm_stability in that run's faults check. The crossings outside CI are in docs/crossings.md; the one that
-breaks a limit (lv at slow, cold and the top supply) stands in signoff/pending.
+![stage 1](layout/lna_stage1.png) ![bias DAC 1](layout/bias_dac1.png) ![replica 1](layout/replica1.png)
 
-Runtime of that CI run: the spec checks of its signoff run took 433 s for all benches (8 cores), the faults check
-19 s, the whole .ci/run about 8 minutes. One run each, by hand: sp ~4 s, noise ~4 s, cmstab ~6 s, replica ~4 s,
-dac ~16 s, comp ~7 s a sample, wake ~3 min. CI runs: sp, noise, cmstab, wake 4 each; cal 32; dac 80; replica 80;
-comp 120 (30 samples at each corner). Outside CI: `make tune` about 11 minutes on one core, `make crossings`
-36 runs, about 25 minutes on three cores.
+The planted faults: two in the bias feeds (the stages' CB-base damping left out of lna_stage, the base feed's
+damping left out) each fail cm_stability in that run's faults check; one in the layout (stage 1's VC Via1 left out)
+fails lvs in signoff/lna_stage1.toml (checked by `signoff run signoff/lna_stage1.toml`, after that CI run). The
+crossings outside CI are in docs/crossings.md (run on the schematic design); the one that breaks a limit (lv at
+slow, cold and the top supply) stands in signoff/pending.
+
+Runtime of that CI run: the spec checks of the chain's signoff run took 1667 s (8 cores; the wake bench is ~13
+minutes a corner with the drawn blocks extracted, ~3 on the schematic), the faults check 89 s, the whole .ci/run
+about 30 minutes. One run each, by hand: sp ~4 s, noise ~4 s, cmstab ~6 s, replica ~4 s, dac ~16 s, comp ~7 s a
+sample, wake ~13 min. CI runs: sp, noise, cmstab, wake 4 each; cal 32; dac 80; replica 80; comp 120 (30 samples at
+each corner); the three block configurations a few seconds each. Outside CI: `make tune` about 11 minutes on one
+core, `make crossings` 36 runs, about 25 minutes on three cores.
 
 ## Set-up
 
@@ -77,15 +93,17 @@ failed stands in signoff/pending).
     make test      # builds, then the measurement and co-simulation tests (pytest)
     make stages    # the per-stage runs at tt, slow_hot and fast_cold, recorded in docs/tuning.md
     make tune      # the fit of the four networks from per-stage runs at the four corners, recorded in docs/tuning.md
+    make tune-drawn # the same with stage 1 as extracted from its layout (the chain's networks)
+    make layout    # the drawn blocks from their Magic Tcl scripts (layout/), into build/layout
     make crossings # each block's shortest bench at the crossing corners of tune/crossings.toml (outside CI),
                    # recorded in docs/crossings.md
 
 CI (.ci/run) installs what it uses, builds from source, runs `make test`, prints signoff/pending, then
-`signoff run signoff/ridgeband_lna.toml`.
+`signoff run` on each configuration in signoff/ (the chain's, and one for each drawn block).
 
 ## Layout of the repository
 
-cells/ (xschem leaf cells), spice/ (hand-written lumped passives, feeds and the chain), rtl/ (the calibration logic
+cells/ (xschem leaf cells), layout/ (Magic Tcl scripts of the drawn blocks, their PNGs), spice/ (hand-written lumped passives, feeds and the chain), rtl/ (the calibration logic
 and its co-simulation wrapper), cosim/ (its Verilator build), benches/ (ngspice decks and the wake/cal command),
 tune/ (per-stage runs of the stage cells, the lumped-network solver, the chain cascade and the fit of the networks,
 the crossing corners), ridgeband/ (measurements in Python: raw files, gain, bandwidth, S11, mu, noise figure, settling, sine amplitude,

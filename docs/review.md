@@ -25,7 +25,7 @@ sim` of the same day, named by their folder under build/. The landing's own CI r
 |---|---|---|
 | R10 replica size against the power budget (a second review's case 1 too) | replica N = 2 (4 and 5 instances), R_ref = 4 R_sense from one rppd unit; replica bench, 20 samples at four corners; wake bench's power | ratio_error 2.78% at slow_hot sample 17 (CI b1585c3): missed, three attempts in docs/attempts/ratio_error.md, pending; power 84.79 mW at tt (CI b1585c3) against 105; calibrated_current 2.27% worst (CI b1585c3), met |
 | R11 windings were Q 30 | R = w L_h (1 + kh) / q per half in xfmr, balun_in, balun_out; tests/test_passives.py drives each cell in ngspice (L, k, Q within 2% at 140 GHz; doubled R, the Q 30 form and swapped coupling signs must fail) | 17 tests pass (make test); slow_hot gain with honest Q and the first cut's networks 14.87 dB (hand run, build/sim_sh), before the refit |
-| R12 gain spread and fast-corner stability | the fit for slow_hot (make tune, docs/tuning.md), PTAT reference, VCAS 60 mV under VCC; sp bench's mu_band_min | gain 18.05 dB at slow_hot, NF 9.70 dB, S11 -13.77 dB worst, bandwidth 27.05 GHz worst (fast_cold), mu_min 1.088 (CI b1585c3); mu_band_min 1.116 at fast_cold (hand run, build/m_sp_fast_cold) |
+| R12 gain spread and fast-corner stability | the fit for slow_hot (make tune, then make tune-drawn with stage 1 extracted; docs/tuning.md), PTAT reference, VCAS 60 mV under VCC; sp bench's mu_band_min | schematic: gain 18.05 dB at slow_hot, NF 9.70 dB (CI b1585c3); stage 1 extracted: 17.66 dB, NF 9.85 dB, S11 -13.85 dB worst, bandwidth 27.00 GHz worst, mu_min 1.088 (CI e26810b); mu_band_min 1.117 at fast_cold (hand run) |
 | R13 base taps and returns unmodelled | bb_feed per stage, gnd_return per block (cells' ground pin renamed VSS); cmstab sees them | cmstab found the stages' common mode oscillating through their returns (-0.63 at fast_cold); damped CB-base decoupling (RDD): 1.0908 at every corner and code (CI b1585c3); planted faults stage_cb_damping_left_out and base_feed_damping_left_out fail it (faults check of CI b1585c3: 2 of 2 caught) |
 | R14 the tuning could not be reproduced | `make tune` (tune/fit.py) with its output in docs/tuning.md, cited by the chain | the recorded run and its check against the sp and noise benches (docs/tuning.md) |
 | R15 no power-down | vcas_bias gated by EN (hv divider switch), its start-up in the wake bench; power_off_mw printed | VCC with EN low 1.4 nA; power_off_mw 4.55 mW at tt, 4.43 mW of it the references the bench sinks (hand run, build/m_wake_tt); VCAS at 90% 2.2 ns after EN (bias helper's run) |
@@ -39,3 +39,11 @@ sim` of the same day, named by their folder under build/. The landing's own CI r
 | case | answer |
 |---|---|
 | 1. The replica size in the ratio budget contradicts the one in the power budget | Fixed as far as the kit allows: N = 2 (4 replica instances for stage 1, 5 for stages 2 and 3), R_ref = 4 R_sense so that IREF is a quarter of the replica current; power 84.79 mW at tt (CI b1585c3). The ratio judged at 20 samples a corner misses 2% (2.78%): the kit's draw is 1.55% an instance, not the plan's 0.8%, so the case's own arithmetic understates it; still open and listed (signoff/pending, docs/attempts/ratio_error.md). |
+
+## The drawn core (the first cut's review, parts 7 to 9 of the work)
+
+| item | answered by | result |
+|---|---|---|
+| stage 1, its DAC and its replica drawn | layout/lna_stage1.tcl, bias_dac1.tcl, replica1.tcl (`make layout`); a configuration of kind analog each | DRC 0, LVS match, SIGNOFF PASS each (CI e26810b); rows: stage1_gain 9.28 dB, dac1_span 30.54%, replica1_ratio 0.37% |
+| every locked row judged with the core extracted | the layout keys in signoff/ridgeband_lna.toml; benches read currents by nets (design notes) | SIGNOFF OPEN (CI e26810b): every transistor row met but ratio_error (3.92%, pending) |
+| planted layout fault | tests/faults/layout_vc_via_left_out.patch in signoff/lna_stage1.toml | caught by lvs (`signoff run signoff/lna_stage1.toml`, faults 1 of 1, 2026-12-23) |

@@ -43,7 +43,14 @@ scratch folder, 2026-12-22): 2.72% worst (sample 11), 3 of 20 over 2%, per-stage
 headroom: Q_rep's Vce falls to 0.28-0.30 V and Q1's to 0.43-0.47 V at slow_hot, and the sp bench at slow_hot gave
 16.12 dB (18.05 dB with 0.3 V). Not taken: the row is still missed and the gain margin at slow_hot is spent.
 
+## With the core drawn
+
+CI run of a clean clone of e26810b (stage 1, its DAC and its replica drawn and simulated as extracted; the currents
+read by nets, design notes): 3.92% at slow_hot sample 5, 16 of 80 over 2%; stage 1's own spread at slow_hot is
+sigma 1.49% in a hand run of 20 samples (stages 2 and 3, schematic, 0.92-1.04%). Why stage 1's spread grew with
+its extraction was not found in this landing; the row stays pending.
+
 ## Best figure
 
-2.52% (attempt 2, the design as it stands; CI run of a clean clone of a99008f); the same design read 2.78% in the
-run of b1585c3, before a change that moved the draws.
+On the schematic 2.52% (attempt 2; CI run of a clean clone of a99008f; the same design read 2.78% in the run of
+b1585c3, before a change that moved the draws). With the core drawn and extracted: 3.92% (CI run of e26810b).
