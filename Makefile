@@ -7,6 +7,9 @@
 #                   build/tune/fit.txt (recorded in docs/tuning.md, failures too); make tune-drawn: the same
 #                   with stage 1 as extracted from its layout, into build/tune/fit_drawn.txt
 #   make layout     the drawn blocks (layout/<cell>.tcl, Magic Tcl scripts) into build/layout/<cell>.gds
+#   make p1db       the large-signal sweep of the transistor chain at each corner (tune/p1db.py, outside CI), into
+#                   build/p1db and its record model/op1db.toml (recorded in docs/p1db.md)
+#   make model      the Verilog-A model (model/ridgeband_lna.va) compiled by OpenVAF (part of make all)
 #   make crossings  each block's shortest bench at the crossings of tune/crossings.toml (outside CI), nominal
 #                   sample, into build/crossings (recorded in docs/crossings.md)
 ROOT := $(CURDIR)
@@ -14,8 +17,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_stage1 lna_stage bias_dac1 bias_dac replica1 replica strongarm vcas_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists lvsnets test demo stages tune tune-drawn crossings layout clean
-all: netlists lvsnets cosim layout
+.PHONY: all netlists lvsnets test demo stages tune tune-drawn crossings layout model p1db clean
+all: netlists lvsnets cosim layout model
 
 netlists: $(NETLISTS)
 
@@ -27,6 +30,12 @@ build/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* in $@"; exit 1; }
 
 include cosim/cosim.mk
+
+# The Verilog-A model, compiled by OpenVAF; loaded by every simulation through the configuration's [spice] osdi.
+model: build/model/ridgeband_lna.osdi
+build/model/ridgeband_lna.osdi: model/ridgeband_lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 test: all
 	python3 -m pytest -q tests
@@ -73,6 +82,15 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/layout/$*.tcl < /dev/null
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+# The large-signal sweep of the transistor chain at each corner (tune/p1db.py, outside CI): drawn blocks as
+# signoff extracts them; its record model/op1db.toml gives the model its compression (recorded in docs/p1db.md)
+P1DB_CORNERS := tt slow_hot slow_cold fast_cold
+p1db: all
+	for c in $(DRAWN); do signoff extract signoff/ridgeband_lna.toml $$c || exit 1; done
+	for c in $(P1DB_CORNERS); do python3 -m tune.p1db $$c build/p1db || exit 1; done
+	python3 -m tune.p1db --record build/p1db $(P1DB_CORNERS) > model/op1db.toml
+	cat model/op1db.toml
 
 CROSS_CORNERS := x_slow_cold_high x_fast_hot_low x_mixed_low_high x_mixed_high_low x_passives_fast x_passives_slow
 CROSS_BENCHES := sp cmstab dac replica comp wake

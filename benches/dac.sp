@@ -128,6 +128,9 @@ let lsb = (i31 - i0) / 31
 let dnl_max_lsb = vecmax(abs(steps / lsb - 1))
 let step_min_lsb = vecmin(steps / lsb)
 let i0_ua = 1e6 * i0
+* the transfer, all 32 codes, into a file of the run folder for the datasheet's plot (not a figure)
+let icode_ua = 1e6 * icode
+print icode_ua > dac_transfer.txt
 let i31_ua = 1e6 * i31
 print i0_ua i31_ua
 print dnl_max_lsb

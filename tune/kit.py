@@ -44,6 +44,11 @@ def spiceinit():
     return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {pdk}/{OSDI}/{n}\n" for n in names)
 
 
+def errors(log_text):
+    """The lines of an ngspice log that void its run."""
+    return [l for l in log_text.splitlines() if l.strip().lower().startswith(("error", "fatal"))]
+
+
 def run(deck_text, folder, name):
     """Write deck_text as folder/name.sp (with a .spiceinit beside it), run ngspice -b on it, return stdout.
 
@@ -54,14 +59,19 @@ def run(deck_text, folder, name):
         raise RuntimeError("ngspice not found on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    init = folder / ".spiceinit"
+    if not init.exists() or init.read_text() != spiceinit():
+        # written whole under another name, then renamed: runs started together in one folder never read half
+        tmp = folder / f".spiceinit.{os.getpid()}.{name}"
+        tmp.write_text(spiceinit())
+        os.replace(tmp, init)
     path = folder / f"{name}.sp"
     path.write_text(deck_text)
     proc = subprocess.run([exe, "-b", path.name], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
     out = proc.stdout + proc.stderr
     (folder / f"{name}.log").write_text(out)
-    bad = [l for l in out.splitlines() if l.strip().lower().startswith(("error", "fatal"))]
+    bad = errors(out)
     if proc.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed on {path} (rc {proc.returncode}): {bad[:3]}")
     return out

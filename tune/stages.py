@@ -46,10 +46,12 @@ def netlist(kind):
     return ROOT / "build/xschem" / f"{kind}.spice"
 
 
-def deck(corner, kind, n_inst, points, f1=100e9, f2=200e9, step=1e9):
-    """points: [(tag, current per instance in A, VCC - VCAS in V)]; writes st_<tag>.raw per point."""
+def deck(corner, kind, n_inst, points, f1=100e9, f2=200e9, step=1e9, header=None, cells=None):
+    """points: [(tag, current per instance in A, VCC - VCAS in V)]; writes st_<tag>.raw per point.
+    header: the models' lines (default: kit.header(corner)); cells: the netlist file that holds the stage's
+    subcircuit (default: netlist(kind)). The model bench passes signoff's own."""
     vdd = kit.corners()[corner]["vdd"]
-    lines = [kit.header(corner).rstrip(), f".include {netlist(kind)}",
+    lines = [(header or kit.header(corner)).rstrip(), f".include {cells or netlist(kind)}",
              "vcc vccn 0 {vdd}", "vcas vcasn 0 {vdd - 0.05}", "vb vbn 0 0.9",
              "lbp vbn bp 1u", "lbn vbn bn 1u", "lcp vccn cp 1u", "lcn vccn cn 1u",
              f"xs bp bn cp cn vcasn 0 {kind}",

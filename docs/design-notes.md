@@ -312,3 +312,20 @@ copies of the cell (nominal models unless seeds are named, kept in build/h-comp-
 - **The drawn DAC slows the transient.** The wake bench took ~13 minutes a corner with the three blocks extracted
   (hand runs at tt and fast_cold), against ~3 minutes on the schematic: the extracted DAC has its 357 sink units and
   265 hv fingers as separate devices, and ~2.4 pF of wiring capacitance in ~ hundreds of capacitors.
+
+## Model and its compression sweep
+
+- **The model's noise was silent.** The first model put each stage's noise voltage inside the tanh of its
+  compression law; ngspice's .noise of the compiled model then gave the source's noise alone (input-referred
+  9.108e-10 V/rtHz, a 50 Ohm resistor's, hand run of a test deck). OpenVAF keeps a noise source only as a
+  contribution of its own branch. Fix: each stage's noise is a voltage branch of its own (node e_k = x_k + noise)
+  ahead of the law; the same deck then gave 1.9203e-9 V/rtHz against Friis's 1.9201e-9, and tests/test_model.py
+  holds it.
+- **The sweep's transient could not start.** In `make p1db`, the first transient after the DC trim search stopped
+  with "Transient op failed, timestep too small" (tt, 2026-12-23); with reltol 1e-4 (as signoff's runs have it) and
+  an .op ahead of the transient, it starts. Several transients in one ngspice run then crashed it (exit -11 in the
+  second one). Fix: one ngspice run a power point (the trim search once, in a run of its own), two at a time.
+- **A stale compression record stopped the bench.** The model bench first failed when this run's calibrated codes
+  differed from those of the `make p1db` record, which made the planted chain fault (stage 2 calibrates to code 31)
+  a crash instead of a catch. Fix: op1db_dbm alone is withheld, with a note, when the codes differ; gain_err_db
+  does not depend on the record.

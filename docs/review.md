@@ -47,3 +47,17 @@ sim` of the same day, named by their folder under build/. The landing's own CI r
 | stage 1, its DAC and its replica drawn | layout/lna_stage1.tcl, bias_dac1.tcl, replica1.tcl (`make layout`); a configuration of kind analog each | DRC 0, LVS match, SIGNOFF PASS each (CI e26810b); rows: stage1_gain 9.28 dB, dac1_span 30.54%, replica1_ratio 0.37% |
 | every locked row judged with the core extracted | the layout keys in signoff/ridgeband_lna.toml; benches read currents by nets (design notes) | SIGNOFF OPEN (CI e26810b): every transistor row met but ratio_error (3.92%, pending) |
 | planted layout fault | tests/faults/layout_vc_via_left_out.patch in signoff/lna_stage1.toml | caught by lvs (`signoff run signoff/lna_stage1.toml`, faults 1 of 1, 2026-12-23) |
+
+## The model, the logic and the flow
+
+Hand runs are `signoff sim signoff/ridgeband_lna.toml BENCH --corner C` of 2026-12-23, named by their folder under
+build/; "CI" is the landing's own CI run, named in the README.
+
+| item | answered by | result |
+|---|---|---|
+| a Verilog-A model of gain, noise and compression against each stage's code | model/ridgeband_lna.va (OpenVAF, `make model`); tests/test_model.py (its gain, Friis noise and one stage's 1-dB point against their equations) | 3 tests pass (make test) |
+| the model's parameters from block runs at the corner, compared with the transistors | model bench: block runs of each stage cell at three codes, segments of the chain's cascade, quadratic fit; the chain's .sp at five code offsets | gain_err_db 0.10 dB tt, 0.18 dB slow_hot, 0.12 dB slow_cold, 0.05 dB fast_cold (hand runs build/m_tt, build/m2, build/m_slow_cold, build/m_fast_cold) |
+| compression from a recorded sweep | `make p1db` (tune/p1db.py): a 140 GHz tone on the transistor chain at 24 powers a corner; record model/op1db.toml and docs/p1db.md | the chain's output 1-dB point 1.06, -0.69, -0.58 and 1.50 dBm at tt, slow_hot, slow_cold and fast_cold (docs/p1db.md); the model's op1db within 0.25 dB of it; the stretch (0 dBm) misses at the slow corners |
+| a circuit fault that moves a figure of the model | tests/faults/stage2_cascode_base_on_base_tap.patch, fails = spec:model_agreement | hand run of the patched copy at slow_hot: gain_err_db 16.03 dB, fitted g2 3.90 dB against 5.42 dB; in CI's faults check |
+| the logic's self-checking bench and reset test | logic bench (benches/logic.sh, benches/logic/): Verilator bench with a model of the three bias loops, Icarus reset test | failures 0, reset_unknowns 0 (hand run, build/lg); planted logic fault tests/faults/logic_bit0_decision_inverted.patch: 22515 failures on a patched copy (helper's hand run) |
+| the logic through the stock OpenROAD flow | flow bench (flow/run.sh, flow/config.mk, flow/ridgeband_cal.sdc), slow and fast corners, 5% derate | violations 0, setup slack 1.4498 ns, hold slack 0.1233 ns (helper's hand run, build/h-flow); the flow's separate `make drc` target, not run by the bench, flags only the KLayout deck's whole-chip density rules on the 145 um block (helper's hand run) |
