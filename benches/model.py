@@ -54,6 +54,7 @@ KINDS = ("lna_stage1", "lna_stage", "lna_stage")
 N_INST = (8, 10, 10)               # common-emitter instances a stage (both sides)
 PIN_DBM = np.arange(-80.0, 10.01, 0.5)   # available input power of the model's tone sweep
 Z0 = 50.0
+STALE_DB = 0.5                     # the compression record's gain against this run's, beyond which it is stale
 
 
 def fail(message):
@@ -377,7 +378,10 @@ def main():
     print(f"gain_model_db = {g_mod[cal]:.4f}")
     print(f"nf_model_db = {nf_mod:.4f}")
     print(f"gain_err_db = {abs(g_mod[cal] - g_tr[cal]):.4f}")
-    if list(rec["codes"]) == list(cal_codes):
+    # the record holds for this chain if its sweep ran at these codes and its small-signal gain (transient) is
+    # the chain's .sp gain within STALE_DB (0.09-0.14 dB apart when the record was made: docs/p1db.md)
+    fresh = list(rec["codes"]) == list(cal_codes) and abs(rec["gain_db"] - g_tr[cal]) <= STALE_DB
+    if fresh:
         print(f"note: the transistor chain's own output 1-dB point in the make p1db record (transient, 140 GHz tone): "
               f"{rec['op1db_transistors_dbm']:.3f} dBm; the model's small-signal gain in its tone sweep "
               f"{g_small:.3f} dB")
@@ -385,8 +389,9 @@ def main():
     else:
         # a stale record: the compression it gives belongs to other codes, so no op1db figure (its row is then
         # printed as not measured); the gain and noise figures above do not depend on it
-        print(f"note: op1db_dbm not given: model/op1db.toml's sweep at {corner} ran at codes {list(rec['codes'])}, "
-              f"this run calibrates to {cal_codes}: the record is stale, run make p1db")
+        print(f"note: op1db_dbm not given: model/op1db.toml's sweep at {corner} ran at codes {list(rec['codes'])} "
+              f"with a small-signal gain of {rec['gain_db']:.2f} dB; this run calibrates to {cal_codes} with "
+              f"{g_tr[cal]:.2f} dB: the record is stale, run make p1db")
 
 
 if __name__ == "__main__":

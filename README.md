@@ -30,18 +30,19 @@ references and 0.12 mW the IP's own (wake bench, hand run at tt, 2026-12-22).
 ## Results
 
 Worst over the four corners and the seeded samples, from the `signoff run signoff/ridgeband_lna.toml` of the CI run
-made on a clean clone of commit e26810b on 2026-12-23, whose verdict was SIGNOFF OPEN (all that failed stands in
+made on a clean clone of commit 3a7ffeb on 2026-12-23, whose verdict was SIGNOFF OPEN (all that failed stands in
 signoff/pending; .ci/run exit 0). In that run stage 1 (lna_stage1), its DAC (bias_dac1) and its replica (replica1)
 are drawn and simulated as signoff extracts them (capacitance); every other block is its schematic (stages 2 and 3,
 their DACs and replicas, the comparators, vcas_bias) or a lumped model (windings, feeds, returns), as the plan has
-it. So "extracted" below means: with stage 1's core extracted.
+it. So "extracted" below means: with stage 1's core extracted (signoff itself calls such a run "on the schematic",
+since not every block is drawn). The datasheet (docs/datasheet.md) has the same table with margins, and the curves.
 
 | row | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|
-| gain | >= 15 dB | 17.66 dB (tt 34.2) | slow_hot | extracted | met |
-| bandwidth | >= 20 GHz | 27.00 GHz | fast_cold | extracted | met |
+| gain | >= 15 dB | 17.66 dB (tt 33.60) | slow_hot | extracted | met |
+| bandwidth | >= 20 GHz | 27.00 GHz | fast_cold | extracted | met (about the 140 GHz level; the response peaks at 121-132 GHz: datasheet) |
 | input_match | <= -8 dB | -13.85 dB | fast_cold | extracted | met |
-| stability | >= 1 | 1.088 (mu_band_min, 100-200 GHz: 1.117, hand run) | fast_cold | extracted | met |
+| stability | >= 1 | 1.088 | fast_cold | extracted | met |
 | cm_stability | >= 1 | 1.0899 | every corner and code | extracted | met |
 | noise_figure | <= 11 dB | 9.85 dB | slow_hot | extracted | met (stretch 8 dB missed) |
 | function_tt | >= 15 dB | 33.38 dB | tt | extracted | met |
@@ -57,7 +58,13 @@ it. So "extracted" below means: with stage 1's core extracted.
 | quantisation | <= 2 % | 1.977 % | fast_cold sample 8 | extracted | met |
 | comparator_offset | +-1.5 % | -0.90 % (3 sigma, 30 samples) | fast_cold | schematic (not drawn) | met |
 | ratio_error | <= 2 % | 3.92 % (2.52 % on the schematic, run of a99008f) | slow_hot sample 5 | extracted | open: three attempts (docs/attempts/ratio_error.md) |
-| model, logic and flow rows | | not built | | | open |
+| model_agreement | <= 1 dB | 0.18 dB | slow_hot | model against the chain, extracted | met |
+| p1db_stretch | >= 0 dBm (stretch) | -0.91 dBm | slow_hot | model | missed (stretch; the chain's own -0.69 dBm, docs/p1db.md) |
+| logic_bench | 0 failures | 0 | | RTL (Verilator) | met |
+| logic_reset | 0 unknowns | 0 | | RTL (Icarus) | met |
+| flow_violations | 0 | 0 | | routed logic (ORFS) | met |
+| flow_setup_slack | >= 0 ns | 1.45 ns | slow | routed logic (ORFS), 5% derate | met |
+| flow_hold_slack | >= 0 ns | 0.123 ns | fast | routed logic (ORFS), 5% derate | met |
 
 The drawn blocks, each judged alone in its own configuration in the same CI run (SIGNOFF PASS each): DRC 0 in the
 kit's KLayout deck, LVS match, capacitance extracted.
@@ -70,18 +77,20 @@ kit's KLayout deck, LVS match, capacitance extracted.
 
 ![stage 1](layout/lna_stage1.png) ![bias DAC 1](layout/bias_dac1.png) ![replica 1](layout/replica1.png)
 
-The planted faults: two in the bias feeds (the stages' CB-base damping left out of lna_stage, the base feed's
-damping left out) each fail cm_stability in that run's faults check; one in the layout (stage 1's VC Via1 left out)
-fails lvs in signoff/lna_stage1.toml (checked by `signoff run signoff/lna_stage1.toml`, after that CI run). The
-crossings outside CI are in docs/crossings.md (run on the schematic design); the one that breaks a limit (lv at
-slow, cold and the top supply) stands in signoff/pending.
+The planted faults, each caught in that run's faults check (4 of 4) or its block's: two in the bias feeds (the
+stages' CB-base damping left out of lna_stage, the base feed's damping left out) fail cm_stability; one in the chain
+(stage 2's cascode base wired to its base-bias tap) fails model_agreement, the model fitted on the stage cells no
+longer agreeing with the transistor chain; one in the logic (bit 0 decided on the comparator's level) fails
+logic_bench; one in the layout (stage 1's VC Via1 left out) fails lvs in signoff/lna_stage1.toml. The crossings
+outside CI are in docs/crossings.md (run on the schematic design); the one that breaks a limit (lv at slow, cold and
+the top supply) stands in signoff/pending.
 
-Runtime of that CI run: the spec checks of the chain's signoff run took 1667 s (8 cores; the wake bench is ~13
-minutes a corner with the drawn blocks extracted, ~3 on the schematic), the faults check 89 s, the whole .ci/run
-about 30 minutes. One run each, by hand: sp ~4 s, noise ~4 s, cmstab ~6 s, replica ~4 s, dac ~16 s, comp ~7 s a
-sample, wake ~13 min. CI runs: sp, noise, cmstab, wake 4 each; cal 32; dac 80; replica 80; comp 120 (30 samples at
-each corner); the three block configurations a few seconds each. Outside CI: `make tune` about 11 minutes on one
-core, `make crossings` 36 runs, about 25 minutes on three cores.
+Runtime of that CI run: the whole .ci/run took about 39 minutes on 8 cores; the spec checks of the chain's signoff
+run 2001 s, its faults check 124 s. One run each, from that run's folders: wake ~10 minutes a corner (the drawn DAC
+extracted), cal ~3 minutes a sample, model 20-55 s, sp 15-36 s, logic 12 s, flow 70 s. CI runs: sp, noise, cmstab,
+wake, model 4 each; cal 32; dac 80; replica 80; comp 120 (30 samples at each corner); logic and flow once; the three
+block configurations a few seconds each. Outside CI: `make tune` about 11 minutes on one core, `make crossings` 36
+runs, about 25 minutes on three cores, `make p1db` 12 to 25 minutes a corner with two ngspice runs.
 
 ## Set-up
 
@@ -97,15 +106,24 @@ failed stands in signoff/pending).
     make layout    # the drawn blocks from their Magic Tcl scripts (layout/), into build/layout
     make crossings # each block's shortest bench at the crossing corners of tune/crossings.toml (outside CI),
                    # recorded in docs/crossings.md
+    make model     # the Verilog-A model (model/ridgeband_lna.va) through OpenVAF (part of make)
+    make p1db      # the compression sweep of the transistor chain at each corner (outside CI), recorded in
+                   # docs/p1db.md and model/op1db.toml
 
 CI (.ci/run) installs what it uses, builds from source, runs `make test`, prints signoff/pending, then
-`signoff run` on each configuration in signoff/ (the chain's, and one for each drawn block).
+`signoff run` on each configuration in signoff/ (the chain's, and one for each drawn block). The chain's
+configuration also runs the model bench (benches/model.py), the logic bench (benches/logic.sh: Verilator and
+Icarus) and the flow bench (flow/run.sh: the stock OpenROAD-flow-scripts in $FLOW_HOME on ridgeband_cal).
 
 ## Layout of the repository
 
-cells/ (xschem leaf cells), layout/ (Magic Tcl scripts of the drawn blocks, their PNGs), spice/ (hand-written lumped passives, feeds and the chain), rtl/ (the calibration logic
-and its co-simulation wrapper), cosim/ (its Verilator build), benches/ (ngspice decks and the wake/cal command),
-tune/ (per-stage runs of the stage cells, the lumped-network solver, the chain cascade and the fit of the networks,
-the crossing corners), ridgeband/ (measurements in Python: raw files, gain, bandwidth, S11, mu, noise figure, settling, sine amplitude,
-worst over corners), tests/ (cases/, fixtures/, faults/), signoff/ (configuration, locked limits, pending),
-docs/ (design notes, review table, tuning record, crossings, attempts at rows still missed).
+cells/ (xschem leaf cells), layout/ (Magic Tcl scripts of the drawn blocks, their PNGs), spice/ (hand-written lumped
+passives, feeds and the chain), rtl/ (the calibration logic and its co-simulation wrapper), cosim/ (its Verilator
+build), model/ (the Verilog-A model and its compression record), flow/ (the OpenROAD flow's configuration,
+constraints and script), benches/ (ngspice decks, the wake/cal and model commands, the logic bench in
+benches/logic/), tune/ (per-stage runs of the stage cells, the lumped-network solver, the chain cascade and the fit
+of the networks, the compression sweep, the crossing corners), ridgeband/ (measurements in Python: raw files, gain,
+bandwidth, S11, mu, noise figure, settling, sine amplitude, worst over corners; the datasheet's plots and table),
+tests/ (cases/, fixtures/, faults/), signoff/ (configuration, locked limits, pending), docs/ (datasheet and its
+plots in docs/img, design notes, review table, tuning record, compression record, crossings, attempts at rows still
+missed).

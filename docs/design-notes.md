@@ -327,5 +327,6 @@ copies of the cell (nominal models unless seeds are named, kept in build/h-comp-
   second one). Fix: one ngspice run a power point (the trim search once, in a run of its own), two at a time.
 - **A stale compression record stopped the bench.** The model bench first failed when this run's calibrated codes
   differed from those of the `make p1db` record, which made the planted chain fault (stage 2 calibrates to code 31)
-  a crash instead of a catch. Fix: op1db_dbm alone is withheld, with a note, when the codes differ; gain_err_db
-  does not depend on the record.
+  a crash instead of a catch. Fix: op1db_dbm alone is withheld, with a note, when the codes differ, or when the record's
+  small-signal gain is over 0.5 dB from this run's .sp gain (a chain changed since the sweep); gain_err_db does
+  not depend on the record.
