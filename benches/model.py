@@ -44,8 +44,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ridgeband import raw, rf  # noqa: E402
+from ridgeband import raw, rf, transient  # noqa: E402
 from tune import chain, fit, stages  # noqa: E402
+from tune.p1db import one_db  # noqa: E402
 
 F0 = 140e9
 OFFSETS = (-8, -4, 0, 4, 8)        # code offsets of the chain runs (the comparison over code)
@@ -164,11 +165,6 @@ def transducer_gain(a, zs, zl=Z0):
     return 4 * np.real(zs) * np.real(zl) / np.abs(aa * zl + b + c * zs * zl + d * zs) ** 2
 
 
-def noise_factor(ca, zs):
-    num = ca[:, 0, 0] + np.abs(zs) ** 2 * ca[:, 1, 1] + 2 * np.real(ca[:, 0, 1] * np.conj(zs))
-    return 1 + np.real(num) / (4 * chain.K_B * chain.T0 * np.real(zs))
-
-
 def segments(nets, stage_parts):
     """Per segment k: (G_k, F_k) in linear terms; the product of the G_k is the cascade's |S21|^2."""
     segs = [chain.cascade([nets[0], stage_parts[0]]), chain.cascade([nets[1], stage_parts[1]]),
@@ -176,7 +172,7 @@ def segments(nets, stage_parts):
     zs = np.full(segs[0][0].shape[0], Z0, dtype=complex)
     out = []
     for k, (a, ca) in enumerate(segs):
-        f_k = noise_factor(ca, zs)
+        f_k = chain.noise_factor(ca, zs)
         if k < 2:
             g_k, zs = available_gain(a, zs)
         else:
@@ -184,7 +180,7 @@ def segments(nets, stage_parts):
         out.append((g_k, f_k))
     whole = chain.cascade(segs)
     s21 = chain.abcd_to_s(whole[0])[:, 1, 0]
-    return out, np.abs(s21) ** 2, 10 ** (chain.nf_db(whole[1]) / 10)
+    return out, np.abs(s21) ** 2, chain.noise_factor(whole[1])
 
 
 def fit_stages(netlist, temp_k, blocks, points):
@@ -286,31 +282,19 @@ def model_deck(header, card, code_sets, cal_codes):
     return "\n".join(lines) + "\n"
 
 
-def first_harmonic(t, v):
-    """Amplitude of the 140 GHz component over whole periods of a uniformly sampled window."""
-    n_per = int(np.floor((t[-1] - t[0]) * F0 + 1e-6))
-    keep = t <= t[0] + n_per / F0 - 0.5 * (t[1] - t[0])
-    t, v = t[keep], v[keep]
-    ph = np.exp(-2j * np.pi * F0 * t)
-    return 2 * abs(np.mean(v * ph))
-
-
 def op1db(folder):
     p = raw.read_raw(folder / "model_tran.raw")[-1]
     t = np.real(p["time"])
     pout = []
     for m in range(len(PIN_DBM)):
-        a = first_harmonic(t, np.real(p[f"v(ot{m})"]))
+        a = transient.sine_amplitude(t, np.real(p[f"v(ot{m})"]), F0)   # the saved window is 4 whole periods
         pout.append(10 * np.log10(a ** 2 / (2 * Z0)) + 30)
     pout = np.array(pout)
     gain = pout - PIN_DBM
-    small = gain[0]
-    drop = small - gain
-    if not np.all(np.isfinite(drop)) or drop[-1] < 1.0:
+    pin = one_db(PIN_DBM, gain - gain[0]) if np.all(np.isfinite(gain)) else None
+    if pin is None:
         fail(f"the model's tone sweep never compresses by 1 dB (up to {PIN_DBM[-1]} dBm in)")
-    i = int(np.nonzero(drop >= 1.0)[0][0])
-    x = (1.0 - drop[i - 1]) / (drop[i] - drop[i - 1])
-    return float(pout[i - 1] + x * (pout[i] - pout[i - 1])), float(small)
+    return float(np.interp(pin, PIN_DBM, pout)), float(gain[0])
 
 
 def main():
@@ -379,7 +363,7 @@ def main():
     print(f"nf_model_db = {nf_mod:.4f}")
     print(f"gain_err_db = {abs(g_mod[cal] - g_tr[cal]):.4f}")
     # the record holds for this chain if its sweep ran at these codes and its small-signal gain (transient) is
-    # the chain's .sp gain within STALE_DB (0.09-0.14 dB apart when the record was made: docs/p1db.md)
+    # the chain's .sp gain within STALE_DB (0.07-0.12 dB apart in the record's hand check: docs/p1db.md)
     fresh = list(rec["codes"]) == list(cal_codes) and abs(rec["gain_db"] - g_tr[cal]) <= STALE_DB
     if fresh:
         print(f"note: the transistor chain's own output 1-dB point in the make p1db record (transient, 140 GHz tone): "

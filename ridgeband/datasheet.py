@@ -25,7 +25,6 @@ from pathlib import Path
 import numpy as np
 
 from . import corners as worst_of, raw, rf
-from .post import noise_figures  # noqa: F401  (the same NF definition as the noise bench)
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 COLOURS = {"tt": "k", "slow_hot": "tab:red", "slow_cold": "tab:blue", "fast_cold": "tab:green"}

@@ -84,7 +84,8 @@ write noise.raw all
 
 
 def test_one_stage_compression(tmp_path):
-    from model import first_harmonic, PIN_DBM  # noqa: F401  (the bench's DFT)
+    from ridgeband.transient import sine_amplitude
+    from tune.p1db import one_db
     card = (".model m ridgeband_lna_va g1=15 op1_1=3 g2=0 op1_2=60 g3=0 op1_3=60 "
             "cref1=16.5 cref2=16.5 cref3=16.5")
     pins = np.arange(-40.0, -0.9, 0.25)
@@ -98,12 +99,10 @@ def test_one_stage_compression(tmp_path):
     run(tmp_path, "\n".join(lines), "tone")
     p = raw.read_raw(tmp_path / "tone.raw")[-1]
     t = np.real(p["time"])
-    pout = np.array([10 * math.log10(first_harmonic(t, np.real(p[f"v(o{m})"])) ** 2 / 100) + 30
+    pout = np.array([10 * math.log10(sine_amplitude(t, np.real(p[f"v(o{m})"]), F0) ** 2 / 100) + 30
                      for m in range(len(pins))])
-    drop = (pout[0] - pins[0]) - (pout - pins)
-    i = int(np.nonzero(drop >= 1.0)[0][0])
-    x = (1.0 - drop[i - 1]) / (drop[i] - drop[i - 1])
-    op1 = pout[i - 1] + x * (pout[i] - pout[i - 1])
+    gain = pout - pins
+    op1 = np.interp(one_db(pins, gain - gain[0]), pins, pout)
     assert pout[0] - pins[0] == pytest.approx(15, abs=0.01)
     assert op1 == pytest.approx(3.0, abs=0.1)
 

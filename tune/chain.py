@@ -86,9 +86,14 @@ def abcd_to_s(a, z0=Z0):
     return np.stack([np.stack([s11, s12], -1), np.stack([s21, s22], -1)], -2)
 
 
-def nf_db(ca, zs=Z0):
+def noise_factor(ca, zs=Z0):
+    """F of a two-port (chain noise correlation ca) driven from zs (a number, or one a frequency)."""
     num = ca[:, 0, 0] + abs(zs) ** 2 * ca[:, 1, 1] + 2 * np.real(ca[:, 0, 1] * np.conj(zs))
-    return 10 * np.log10(1 + np.real(num) / (4 * K_B * T0 * np.real(zs)))
+    return 1 + np.real(num) / (4 * K_B * T0 * np.real(zs))
+
+
+def nf_db(ca, zs=Z0):
+    return 10 * np.log10(noise_factor(ca, zs))
 
 
 # ports of each network, reduced to (single-ended or differential) two-ports

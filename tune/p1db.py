@@ -9,8 +9,8 @@ The chain is the one that signoff simulates: every cell of signoff/ridgeband_lna
 `signoff extract` writes it (build/extracted/CELL.spice, which make p1db renews), any other as its schematic. The
 deck: the AC benches' fixture and DC trim search (nominal sample, no mismatch), then for each available input power
 a transient from the operating point (trapezoidal, steps of at most a fortieth of the period: the design's rule
-for a 140 GHz tone), 50 Ohm source at RFIN and 50 Ohm load at RFOUT. Fundamentals by a DFT over the window
-WINDOW (whole periods); the drift between its two halves is printed, since the bias network may still be moving.
+for a 140 GHz tone), 50 Ohm source at RFIN and 50 Ohm load at RFOUT. Fundamentals by a sine fit over the window
+WINDOW (whole periods; ridgeband.transient.sine_amplitude); the drift between its two halves is printed, since the bias network may still be moving.
 
 Per stage k, its own gain is |V(c_k) / V(b_k)| (differential collector pair over base pair) against the same at
 the smallest power; ip1_k is the input power at which that gain is 1 dB down (linear interpolation in dB), and
@@ -27,7 +27,7 @@ from pathlib import Path
 import numpy as np
 from concurrent.futures import ThreadPoolExecutor
 
-from ridgeband import raw
+from ridgeband import raw, transient
 from tune import kit
 
 ROOT = kit.ROOT
@@ -90,14 +90,6 @@ def tone_deck(corner, cells, codes, vddl, p_dbm, name):
     return "\n".join(lines) + "\n"
 
 
-def fundamental(t, v, lo, hi):
-    """140 GHz amplitude over [lo, hi) (whole periods), the samples interpolated onto a uniform grid."""
-    n = int(round((hi - lo) * F0 * 64))
-    tu = lo + np.arange(n) / (F0 * 64)
-    vu = np.interp(tu, t, v)
-    return 2 * abs(np.mean(vu * np.exp(-2j * np.pi * F0 * tu)))
-
-
 def measure(path):
     p = raw.read_raw(path)[-1]
     t = np.real(p["time"])
@@ -105,8 +97,9 @@ def measure(path):
         return np.real(p[f"v(xdut.{a})"]) - np.real(p[f"v(xdut.{b})"])
     waves = [np.real(p["v(rfout)"])] + [diff(a, b) for a, b in NODES]
     mid = 0.5 * (WINDOW[0] + WINDOW[1])
-    amp = [fundamental(t, w, *WINDOW) for w in waves]
-    halves = [(fundamental(t, w, WINDOW[0], mid), fundamental(t, w, mid, WINDOW[1])) for w in waves]
+    amp = [transient.sine_amplitude(t, w, F0, *WINDOW) for w in waves]
+    halves = [(transient.sine_amplitude(t, w, F0, WINDOW[0], mid), transient.sine_amplitude(t, w, F0, mid, WINDOW[1]))
+              for w in waves]
     drift = max(abs(20 * np.log10(b / a)) for a, b in halves if a > 0)
     return amp, drift
 

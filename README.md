@@ -59,7 +59,7 @@ since not every block is drawn). The datasheet (docs/datasheet.md) has the same 
 | comparator_offset | +-1.5 % | -0.90 % (3 sigma, 30 samples) | fast_cold | schematic (not drawn) | met |
 | ratio_error | <= 2 % | 3.92 % (2.52 % on the schematic, run of a99008f) | slow_hot sample 5 | extracted | open: three attempts (docs/attempts/ratio_error.md) |
 | model_agreement | <= 1 dB | 0.18 dB | slow_hot | model against the chain, extracted | met |
-| p1db_stretch | >= 0 dBm (stretch) | -0.91 dBm | slow_hot | model | missed (stretch; the chain's own -0.69 dBm, docs/p1db.md) |
+| p1db_stretch | >= 0 dBm (stretch) | -0.91 dBm | slow_hot | model | missed (stretch; the chain's own -0.68 dBm, docs/p1db.md) |
 | logic_bench | 0 failures | 0 | | RTL (Verilator) | met |
 | logic_reset | 0 unknowns | 0 | | RTL (Icarus) | met |
 | flow_violations | 0 | 0 | | routed logic (ORFS) | met |

@@ -57,7 +57,7 @@ build/; "CI 3a7ffeb" is the CI run on a clean clone of 3a7ffeb (2026-12-23, SIGN
 |---|---|---|
 | a Verilog-A model of gain, noise and compression against each stage's code | model/ridgeband_lna.va (OpenVAF, `make model`); tests/test_model.py (its gain, Friis noise and one stage's 1-dB point against their equations) | 3 tests pass (make test) |
 | the model's parameters from block runs at the corner, compared with the transistors | model bench: block runs of each stage cell at three codes, segments of the chain's cascade, quadratic fit; the chain's .sp at five code offsets | gain_err_db 0.10 dB tt, 0.18 dB slow_hot, 0.12 dB slow_cold, 0.05 dB fast_cold (hand runs build/m_tt, build/m2, build/m_slow_cold, build/m_fast_cold); worst 0.1825 dB at slow_hot (CI 3a7ffeb) |
-| compression from a recorded sweep | `make p1db` (tune/p1db.py): a 140 GHz tone on the transistor chain at 24 powers a corner; record model/op1db.toml and docs/p1db.md | the chain's output 1-dB point 1.06, -0.69, -0.58 and 1.50 dBm at tt, slow_hot, slow_cold and fast_cold (docs/p1db.md); the model's op1db within 0.25 dB of it; the stretch (0 dBm) misses at the slow corners |
+| compression from a recorded sweep | `make p1db` (tune/p1db.py): a 140 GHz tone on the transistor chain at 24 powers a corner; record model/op1db.toml and docs/p1db.md | the chain's output 1-dB point 1.08, -0.68, -0.57 and 1.52 dBm at tt, slow_hot, slow_cold and fast_cold (docs/p1db.md); the model's op1db within 0.25 dB of it; the stretch (0 dBm) misses at the slow corners |
 | a circuit fault that moves a figure of the model | tests/faults/stage2_cascode_base_on_base_tap.patch, fails = spec:model_agreement | hand run of the patched copy at slow_hot: gain_err_db 16.03 dB, fitted g2 3.90 dB against 5.42 dB; caught in the faults check of CI 3a7ffeb (4 of 4) |
 | the logic's self-checking bench and reset test | logic bench (benches/logic.sh, benches/logic/): Verilator bench with a model of the three bias loops, Icarus reset test | failures 0, reset_unknowns 0 (hand run, build/lg; CI 3a7ffeb); planted logic fault tests/faults/logic_bit0_decision_inverted.patch: 22515 failures on a patched copy (helper's hand run) |
 | the logic through the stock OpenROAD flow | flow bench (flow/run.sh, flow/config.mk, flow/ridgeband_cal.sdc), slow and fast corners, 5% derate | violations 0, setup slack 1.4498 ns, hold slack 0.1233 ns (helper's hand run, build/h-flow; the same in CI 3a7ffeb); the flow's separate `make drc` target, not run by the bench, flags only the KLayout deck's whole-chip density rules on the 145 um block (helper's hand run) |
