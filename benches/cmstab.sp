@@ -6,42 +6,44 @@
 * a VCVS senses (Vp + Vn) / 2 and two CCCS put half of the port's current into each terminal. It loads no
 * differential mode and delivers the port's power to the common mode alone. Each coupler hangs behind a
 * DC-blocking capacitor (10 nF: 0.16 Ohm at 0.1 GHz) that is altered to 1e-21 F when its two-port is not
-* measured, so only one pair of couplers loads the circuit at a time. The nominal chain is symmetric, so the
+* measured, so only one pair of couplers loads the circuit at a time. The couplers sense and inject against
+* the stages' own ground, the die's plane (xdut.gpl); the RF ports are terminated at their own pads' grounds
+* (RFIN at VSS, node 0; RFOUT at VSSO). The nominal chain is symmetric, so the
 * common mode is measured on its own. Figure (post script): mu_cm_min, the least mu over every two-port,
 * frequency and code.
 .include benches/lna_fixture.inc
 .include spice/ridgeband_lna.spice
 * RF ports of the IP terminated as in use
 rsrc RFIN 0 50
-rload RFOUT 0 50
+rload RFOUT VSSO 50
 * the two measurement ports
 vp1 pa 0 dc 0 ac 1 portnum 1 z0 50
 vp2 pb 0 dc 0 ac 0 portnum 2 z0 50
 * couplers: the base pair of stage k on port 1, the collector pair of stage k on port 2
 cbk1 pa xb1 1e-21
-eb1 xb1 0 value={(v(xdut.b1p) + v(xdut.b1n)) / 2}
-fb1p 0 xdut.b1p eb1 0.5
-fb1n 0 xdut.b1n eb1 0.5
+eb1 xb1 0 value={(v(xdut.b1p) + v(xdut.b1n)) / 2 - v(xdut.gpl)}
+fb1p xdut.gpl xdut.b1p eb1 0.5
+fb1n xdut.gpl xdut.b1n eb1 0.5
 cbk2 pa xb2 1e-21
-eb2 xb2 0 value={(v(xdut.b2p) + v(xdut.b2n)) / 2}
-fb2p 0 xdut.b2p eb2 0.5
-fb2n 0 xdut.b2n eb2 0.5
+eb2 xb2 0 value={(v(xdut.b2p) + v(xdut.b2n)) / 2 - v(xdut.gpl)}
+fb2p xdut.gpl xdut.b2p eb2 0.5
+fb2n xdut.gpl xdut.b2n eb2 0.5
 cbk3 pa xb3 1e-21
-eb3 xb3 0 value={(v(xdut.b3p) + v(xdut.b3n)) / 2}
-fb3p 0 xdut.b3p eb3 0.5
-fb3n 0 xdut.b3n eb3 0.5
+eb3 xb3 0 value={(v(xdut.b3p) + v(xdut.b3n)) / 2 - v(xdut.gpl)}
+fb3p xdut.gpl xdut.b3p eb3 0.5
+fb3n xdut.gpl xdut.b3n eb3 0.5
 cck1 pb xc1 1e-21
-ec1 xc1 0 value={(v(xdut.c1p) + v(xdut.c1n)) / 2}
-fc1p 0 xdut.c1p ec1 0.5
-fc1n 0 xdut.c1n ec1 0.5
+ec1 xc1 0 value={(v(xdut.c1p) + v(xdut.c1n)) / 2 - v(xdut.gpl)}
+fc1p xdut.gpl xdut.c1p ec1 0.5
+fc1n xdut.gpl xdut.c1n ec1 0.5
 cck2 pb xc2 1e-21
-ec2 xc2 0 value={(v(xdut.c2p) + v(xdut.c2n)) / 2}
-fc2p 0 xdut.c2p ec2 0.5
-fc2n 0 xdut.c2n ec2 0.5
+ec2 xc2 0 value={(v(xdut.c2p) + v(xdut.c2n)) / 2 - v(xdut.gpl)}
+fc2p xdut.gpl xdut.c2p ec2 0.5
+fc2n xdut.gpl xdut.c2n ec2 0.5
 cck3 pb xc3 1e-21
-ec3 xc3 0 value={(v(xdut.c3p) + v(xdut.c3n)) / 2}
-fc3p 0 xdut.c3p ec3 0.5
-fc3n 0 xdut.c3n ec3 0.5
+ec3 xc3 0 value={(v(xdut.c3p) + v(xdut.c3n)) / 2 - v(xdut.gpl)}
+fc3p xdut.gpl xdut.c3p ec3 0.5
+fc3n xdut.gpl xdut.c3n ec3 0.5
 .control
 .include benches/trim.inc
 echo "trim_codes $&c1 $&c2 $&c3"

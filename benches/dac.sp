@@ -6,9 +6,12 @@
 * the fixture's 150 uA and 100 kOhm), IREF1 1 mA at 27 C into replica1's REF with 100 kOhm beside it, as
 * benches/lna_fixture.inc draws them.
 * D4..D0, H, EN: from sources through 1 kOhm into kit sg13g2_buf_1 gates on VDDL (the logic's output stage).
-* Codes 0 to 31 in turn, each one .op started from the last code's solution (the code sources are altered, not
-* re-parsed: a fresh start failed to converge at code 31 at slow_hot, where the replica saturates); I_out is read on
-* the 0 V meter in the OUT lead.
+* Codes 0 to 31 in one DC sweep of the code source VK (0 to 31 V, step 1): each bit's source BDb is bit b of that
+* code times VDDL, so every code's operating point starts from the last code's solution (a fresh start failed to
+* converge at code 31 at slow_hot, where the replica saturates; 33 .op runs after `alter`, as this bench first had
+* them, each restarted from the initial guess and fell back to gmin stepping: 46 s of CPU against 10 s for the same
+* currents, slow_hot, nominal sample); I_out is read on the 0 V meter in the OUT lead. The codes that the buffers
+* deliver are read back from their outputs: a code that differs from the swept one voids the run.
 * span_pct = 100 (I31 - I0)/(I31 + I0); lsb_pct = 100 ((I31 - I0)/31) / ((I31 + I0)/2), half cell on.
 * Compliance: at code 31 the bench prints the smallest lv unit drain voltage and hv cascode Vds (slow_cold is the
 * corner that shows it). Also printed: stage 1's current at codes 0 and 31 against its target 8 I_REF (the reach).
@@ -23,12 +26,14 @@ rbias vddl ibias 300k
 biref1 ref 0 I = 1m * (temper + 273.15) / 300.15
 rref1 ref 0 100k
 
-* logic inputs: sources through 1 kOhm into kit buffers on VDDL
-VD0 d0s 0 0
-VD1 d1s 0 0
-VD2 d2s 0 0
-VD3 d3s 0 0
-VD4 d4s 0 0
+* logic inputs: sources through 1 kOhm into kit buffers on VDDL; the code bits from the swept code VK (V = code;
+* 0.25 V of guard so that floor() sees each whole code)
+VK kc 0 0
+BD0 d0s 0 V = {vddl} * (floor((v(kc) + 0.25) / 1) - 2 * floor((v(kc) + 0.25) / 2))
+BD1 d1s 0 V = {vddl} * (floor((v(kc) + 0.25) / 2) - 2 * floor((v(kc) + 0.25) / 4))
+BD2 d2s 0 V = {vddl} * (floor((v(kc) + 0.25) / 4) - 2 * floor((v(kc) + 0.25) / 8))
+BD3 d3s 0 V = {vddl} * (floor((v(kc) + 0.25) / 8) - 2 * floor((v(kc) + 0.25) / 16))
+BD4 d4s 0 V = {vddl} * (floor((v(kc) + 0.25) / 16) - 2 * floor((v(kc) + 0.25) / 32))
 VH hs 0 {vddl}
 VEN ens 0 {vddl}
 RD0 d0s d0i 1k
@@ -62,62 +67,43 @@ xvf vcasl vc1 0 vcas_feed
 .control
 set num_threads=1
 save v(vddl) i(vm) v(out) v(xrep.eref) v(xdut.s4) v(xdut.s3) v(xdut.sbase) v(xdut.s0) v(xdut.sh) @biref1[i] v(ref)
-+ i(vmt) l.xbf.lr#branch
-op
-let vddl_now = v(vddl)
++ i(vmt) l.xbf.lr#branch v(kc) v(d0) v(d1) v(d2) v(d3) v(d4)
+dc vk 0 31 1
+* the codes that the buffers delivered, read back from their outputs (a check of the bit sources)
+let kread = (v(d0) gt vddl / 2) + 2 * (v(d1) gt vddl / 2) + 4 * (v(d2) gt vddl / 2) + 8 * (v(d3) gt vddl / 2)
++ + 16 * (v(d4) gt vddl / 2)
+let kerr = vecmax(abs(kread - v(kc)))
+let iout = i(vm)
+* stage 1's Q1 collector current: its tail current less its base current (the base feed's route branch)
+let ist = i(vmt) - l.xbf.lr#branch
+let itg = 8 * (@biref1[i] + v(ref) / 100e3)
+let vs = vector(5)
+let vs[0] = v(xdut.s4)[31]
+let vs[1] = v(xdut.s3)[31]
+let vs[2] = v(xdut.sbase)[31]
+let vs[3] = v(xdut.s0)[31]
+let vs[4] = v(xdut.sh)[31]
+let slo = vecmin(vs)
+let shi = vecmax(vs)
+let vo = v(out)[31]
+let ve = v(xrep.eref)[31]
+let ist0 = ist[0]
+let ist31 = ist[31]
+let itg31 = itg[31]
+set tp = $curplot
 setplot const
-let vddl_v = op1.vddl_now
-let icode = vector(32)
-let k = 0
-let vlvmin = 10
-let vcmin = 10
-while k < 32
-  let b0 = k - 2*floor(k/2)
-  let b1 = floor(k/2) - 2*floor(k/4)
-  let b2 = floor(k/4) - 2*floor(k/8)
-  let b3 = floor(k/8) - 2*floor(k/16)
-  let b4 = floor(k/16)
-  let v0 = b0 * vddl_v
-  alter vd0 dc = $&v0
-  let v1 = b1 * vddl_v
-  alter vd1 dc = $&v1
-  let v2 = b2 * vddl_v
-  alter vd2 dc = $&v2
-  let v3 = b3 * vddl_v
-  alter vd3 dc = $&v3
-  let v4 = b4 * vddl_v
-  alter vd4 dc = $&v4
-  op
-  let iout = i(vm)
-  let vs = vector(5)
-  let vs[0] = v(xdut.s4)
-  let vs[1] = v(xdut.s3)
-  let vs[2] = v(xdut.sbase)
-  let vs[3] = v(xdut.s0)
-  let vs[4] = v(xdut.sh)
-  let slo = vecmin(vs)
-  let shi = vecmax(vs)
-  let vo = v(out)
-  let ve = v(xrep.eref)
-  let ist = i(vmt) - l.xbf.lr#branch
-  let itg = 8 * (@biref1[i] + v(ref) / 100e3)
-  set tp = $curplot
-  setplot const
-  let icode[k] = {$tp}.iout
-  if k = 0
-    let stage_ma_0 = 1000 * {$tp}.ist
-  end
-  if k = 31
-    let stage_ma_31 = 1000 * {$tp}.ist
-    let target_ma = 1000 * {$tp}.itg
-    let vlvmin = {$tp}.slo
-    let vcmin = {$tp}.vo - {$tp}.shi
-    let vout31 = {$tp}.vo
-    let vqe31 = {$tp}.ve
-  end
-  destroy $tp
-  let k = k + 1
+let kerr = {$tp}.kerr
+if kerr > 0
+  echo "error: the code bits read back from the buffers differ from the swept code"
 end
+let icode = {$tp}.iout
+let stage_ma_0 = 1000 * {$tp}.ist0
+let stage_ma_31 = 1000 * {$tp}.ist31
+let target_ma = 1000 * {$tp}.itg31
+let vlvmin = {$tp}.slo
+let vcmin = {$tp}.vo - {$tp}.shi
+let vout31 = {$tp}.vo
+let vqe31 = {$tp}.ve
 let i0 = icode[0]
 let i31 = icode[31]
 let span_pct = 100 * (i31 - i0) / (i31 + i0)

@@ -5,6 +5,9 @@
 * I(T) = I(27 C) (T + 273.15) / 300.15, +19.3% at 85 C, -9.0% at 0 C (B-sources on temper, which signoff's .temp sets).
 * IBIAS 150 uA at 27 C (50 uA for each of the three DACs); I_REF 1 mA (stage 1) and 1.25 mA (stages 2, 3) at 27 C.
 * Codes, half cells and enable from 100 Ohm sources at vddl levels; comparator clock held low.
+* Grounds: node 0 is the IP's VSS, the RFIN pad's ground (port 1's reference and the supplies' return); VSSO,
+* the RFOUT pad's ground, reaches it only through the die's plane (spice/die_return.spice): the output port or
+* load of each bench references VSSO.
 * Stage current targets: 8 I_REF (replica N = 2, R_ref = 4 R_sense): 8, 10, 10 mA at 27 C.
 vcc VCC 0 {vdd}
 vddl VDDL 0 {vddl}
@@ -61,5 +64,5 @@ rh3 h3s H3 100
 xl1 cl1 CMP1 VDDL 0 sg13g2_inv_1
 xl2 cl2 CMP2 VDDL 0 sg13g2_inv_1
 xl3 cl3 CMP3 VDDL 0 sg13g2_inv_1
-xdut RFIN RFOUT VCC VDDL 0 EN IBIAS IREF1 IREF2 IREF3
+xdut RFIN RFOUT VSSO VCC VDDL 0 EN IBIAS IREF1 IREF2 IREF3
 + D14 D13 D12 D11 D10 D24 D23 D22 D21 D20 D34 D33 D32 D31 D30 H1 H2 H3 CLKC CMP1 CMP2 CMP3 ridgeband_lna

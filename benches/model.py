@@ -10,8 +10,9 @@ result is missing. Steps:
 2. Block runs: each stage cell alone (tune.stages' deck: a differential two-port with ideal bias at the current
    that step 1 read, VCAS at the chain's own drop under VCC), .sp with ngspice's noise correlation, at
    d in FIT_OFFSETS for its own code, the other stages at their calibrated codes.
-3. Fit (equations in model/ridgeband_lna.va): the chain is cut into three segments, balun_in + stage 1,
-   xfmr12 + stage 2, xfmr23 + stage 3 + balun_out (networks as the netlist writes them, tune.chain's cascade).
+3. Fit (equations in model/ridgeband_lna.va): the chain is cut at the stages' bases into three segments,
+   balun_in + stage 1 + xfmr12, stage 2 + xfmr23, stage 3 + balun_out (networks as the netlist writes them,
+   tune.chain's cascade).
    Segment k's available gain G_k and noise figure NF_k at its own source impedance (the output impedance of the
    segments before it; 50 Ohm for the first), the last segment's transducer gain into 50 Ohm; then
    G_1 G_2 G_3 is the cascade's |S21|^2 and Friis's formula its noise factor, exactly. Per stage, gain and NF in
@@ -90,7 +91,7 @@ def chain_deck(header, netlist):
              f".include {header}", f".include {netlist}", f".include {ROOT}/spice/ridgeband_lna.spice",
              f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
              (ROOT / "benches/lna_fixture.inc").read_text(),
-             "vp1 RFIN 0 dc 0 ac 1 portnum 1 z0 50", "vp2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50",
+             (ROOT / "benches/sp_ports.inc").read_text(),
              ".control", "set filetype=binary", f".include {ROOT}/benches/trim.inc", "setplot const",
              "let t1 = c1", "let t2 = c2", "let t3 = c3", 'echo "trim_codes $&t1 $&t2 $&t3"']
     for n, d in enumerate(OFFSETS):
@@ -166,9 +167,13 @@ def transducer_gain(a, zs, zl=Z0):
 
 
 def segments(nets, stage_parts):
-    """Per segment k: (G_k, F_k) in linear terms; the product of the G_k is the cascade's |S21|^2."""
-    segs = [chain.cascade([nets[0], stage_parts[0]]), chain.cascade([nets[1], stage_parts[1]]),
-            chain.cascade([nets[2], stage_parts[2], nets[3]])]
+    """Per segment k: (G_k, F_k) in linear terms; the product of the G_k is the cascade's |S21|^2.
+
+    Cut at the stages' bases: each segment is a stage with the network it drives. Cut at the collectors instead,
+    a cascode's output impedance can have a negative real part (fast_cold, 140 GHz: stage 1's, with the balun before
+    it), and then its available gain and the next segment's noise factor are negative and have no dB value."""
+    segs = [chain.cascade([nets[0], stage_parts[0], nets[1]]), chain.cascade([stage_parts[1], nets[2]]),
+            chain.cascade([stage_parts[2], nets[3]])]
     zs = np.full(segs[0][0].shape[0], Z0, dtype=complex)
     out = []
     for k, (a, ca) in enumerate(segs):
@@ -203,9 +208,16 @@ def fit_stages(netlist, temp_k, blocks, points):
             segs, s21sq, f_all = segments(nets, stage_parts)
             g_prod = np.prod([g for g, _ in segs], axis=0)
             f_friis = segs[0][1] + (segs[1][1] - 1) / segs[0][0] + (segs[2][1] - 1) / (segs[0][0] * segs[1][0])
-            worst = max(worst, float(np.max(np.abs(10 * np.log10(g_prod / s21sq)))),
-                        float(np.max(np.abs(10 * np.log10(f_friis / f_all)))))
+            with np.errstate(invalid="ignore"):
+                errs = np.abs(10 * np.log10(np.concatenate([g_prod / s21sq, f_friis / f_all])))
+            if not np.all(np.isfinite(errs)):
+                fail(f"stage {k + 1} at offset {d:+d}: a segment's gain or noise factor is not positive in the band, "
+                     "so the segments cannot rebuild the cascade in dB")
+            worst = max(worst, float(np.max(errs)))
             ds.append(points[OFFSETS.index(d)][0][k] - points[OFFSETS.index(0)][0][k])   # clamped at 0 and 31
+            if not (segs[k][0][j] > 0 and segs[k][1][j] >= 1):
+                fail(f"segment {k + 1} at offset {d:+d}: available gain {segs[k][0][j]:.4g} and noise factor "
+                     f"{segs[k][1][j]:.4g} at 140 GHz, which a stage of the model cannot stand for")
             gs_db.append(10 * np.log10(segs[k][0][j]))
             nfs_db.append(10 * np.log10(segs[k][1][j]))
         order = min(2, len(set(ds)) - 1)
@@ -302,7 +314,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     ntext = Path(netlist).read_text()
-    origin = {cell: netlist_origin(ntext, cell) for cell in ("lna_stage1", "bias_dac1", "replica1")}
+    origin = {cell: netlist_origin(ntext, cell) for cell in ("lna_stage1", "lna_stage", "bias_dac1", "replica1")}
     drawn = [c for c, o in origin.items() if o == "extracted"]
     where = (", ".join(drawn) + " extracted from their layouts, the other blocks schematic") if drawn else "schematic"
     temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
@@ -356,7 +368,7 @@ def main():
               f"error {g_mod[n] - g_tr[n]:+.3f} dB" + ("" if d in FIT_OFFSETS else "  (not fitted on)"))
     print(f"note: gain_transistors_db: transistor chain at the calibrated codes, {where}")
     print("note: gain_model_db, nf_model_db, op1db_dbm: the Verilog-A model; its gain and noise fitted on block runs "
-          f"of the stage cells (lna_stage1 {origin['lna_stage1']}, lna_stage schematic), its compression from the "
+          f"of the stage cells (lna_stage1 {origin['lna_stage1']}, lna_stage {origin['lna_stage']}), its compression from the "
           "make p1db record of the transistor chain (model/op1db.toml)")
     print(f"gain_transistors_db = {g_tr[cal]:.4f}")
     print(f"gain_model_db = {g_mod[cal]:.4f}")

@@ -13,7 +13,7 @@
 .include benches/lna_fixture.inc
 .include spice/ridgeband_lna.spice
 vp1 RFIN 0 dc 0
-rl RFOUT 0 50
+rl RFOUT VSSO 50
 .control
 .include benches/trim.inc
 echo "trim_codes $&c1 $&c2 $&c3"

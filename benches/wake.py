@@ -2,7 +2,8 @@
 
     python3 benches/wake.py wake   cold enable, done, hold; disable; an enable cut short mid-search; a warm
                                    re-enable, done, hold; a 140 GHz tone; then a .sp at the final codes.
-    python3 benches/wake.py cal    one cold enable, done and a short hold (the seeded calibration run).
+    python3 benches/wake.py cal    one cold enable up to done (the seeded calibration run): the run stops when
+                                   DONE rises, where i_err_pct is read.
 
 Run by signoff as a command bench: it reads $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the
 cells), works in $SIGNOFF_DIR, and exits non-zero when a simulation fails. Figures, printed as "name = number":
@@ -18,6 +19,12 @@ emitter is the stage's tail node E), probed on each device.
 Target: 8 I_REF for every stage (replica N = 2 core instances per replica instance, R_ref = 4 R_sense), I_REF being
 the current that the bench draws from the pin (the reference source's own current, read in the run, plus its shunt's).
 The noise of this clocked circuit is not simulated here (ngspice devices are silent in transient).
+Stimulus: the logic's clock, reset and enable are digital events (CLK_RISE below); the IP's EN, CLKC, D and H pins
+are driven by the logic through kit buffers as before.
+Co-simulation: d_cosim cannot take back a step of the logic. When ngspice rejects an analog step after the logic has
+been run to its end, d_cosim prints "XSPICE time is behind vtime" and still issues the logic's outputs at the logic's
+own time plus its delay; the run counts these in a note. An input event in the past or an output with an impossible
+delay (d_cosim's own reports of a lost or reordered event) fails the run.
 """
 
 import os
@@ -44,9 +51,23 @@ TIMELINES = {
     "cal": [(20e-9, None, True)],
 }
 STOP = {"wake": 3100.25e-9, "cal": 1150e-9}
+# cal only: the run stops at the first time point with DONE over VDDL/2 (ngspice's `stop when`), or at STOP if done
+# never rises. i_err_pct, the codes and the currents are read at that point, VCAS's settled value over the 45 ns
+# before it. No hold follows: after `stop` ngspice's `resume` returned wrong saved device currents
+# (@q...[ic] of stage 1's extracted devices: 0.46 mA with EN low; hand run of the fast_cold cal deck stopped at
+# 60 ns and resumed to 100 ns; the same deck run without resume read 0), so the run never resumes.
 TONE_START = 3100e-9         # wake only: 250 ps of tone at the end; the settled power window ends before it
 OFF_WINDOW = (5e-9, 19e-9)   # EN low from the start (the operating point with EN low), before the first enable
 PROBE_BITS = [f"d{s}_{b}" for s in (1, 2, 3) for b in (4, 3, 2, 1, 0)]
+# The logic's clock, reset and enable are bench stimuli that drive nothing but the logic: they reach it as digital
+# events (an XSPICE d_source) at the times at which the bench's former analog sources (200 ps edges through 50 Ohm
+# into 5 fF, read by an adc_bridge at VDDL/2 with 10 ps of delay) reached the logic. Those edges drove no node of the
+# IP, but each of their four corners a period cut ngspice's time step: about half of a cal run's timepoints (slow_hot,
+# nominal sample: 5123 timepoints in 1150 ns with them, 3043 in 1030 ns without).
+CLK_RISE = 5.11e-9           # first rising clock edge as the logic sees it (PULSE 5 ns + half of 200 ps + 10 ps)
+CLK_HIGH = 12.5e-9           # rising to falling edge (200 ps edge + 12.3 ns width)
+RSTN_RISE = 10.11e-9         # reset released (PWL ramp 10 to 10.2 ns, crossing + 10 ps)
+EDGE_DELAY = 0.11e-9         # an enable edge's start to the logic's event (half of 200 ps + 10 ps)
 # logic output -> the IP pin that its kit buffer drives
 BUFFERED = {"done": "DONE", "clkc": "CLKC", "bias_en": "EN", "h1": "H1", "h2": "H2", "h3": "H3"}
 BUFFERED.update({f"d{s}_{b}": f"D{s}{b}" for s in (1, 2, 3) for b in range(5)})
@@ -103,13 +124,23 @@ def references():
     return refs, shunts.pop()
 
 
-def enable_pwl(timeline, vddl):
-    points = [(0.0, 0.0)]
-    for rise, fall, _ in timeline:
-        points += [(rise, 0.0), (rise + 200e-12, vddl)]
+def stimulus(mode):
+    """The logic's clock, reset and enable as d_source lines: (time, clk, rstn, en), one line an event, the first at
+    0 with all three low, up to the run's STOP."""
+    events = [(RSTN_RISE, 1, 1)]
+    for rise, fall, _ in TIMELINES[mode]:
+        events.append((rise + EDGE_DELAY, 2, 1))
         if fall is not None:
-            points += [(fall, vddl), (fall + 200e-12, 0.0)]
-    return " ".join(f"{t:.7g} {v:.4g}" for t, v in points)
+            events.append((fall + EDGE_DELAY, 2, 0))
+    k = 0
+    while CLK_RISE + k * CLK_PERIOD < STOP[mode]:
+        events += [(CLK_RISE + k * CLK_PERIOD, 0, 1), (CLK_RISE + k * CLK_PERIOD + CLK_HIGH, 0, 0)]
+        k += 1
+    state, rows = [0, 0, 0], [(0.0, 0, 0, 0)]
+    for t, which, value in sorted(events):
+        state[which] = value
+        rows.append((t, *state))
+    return rows
 
 
 def tone_pwl(start, stop):
@@ -121,7 +152,6 @@ def tone_pwl(start, stop):
 
 
 def deck(mode, vddl, lv_pairs, q1_probes):
-    timeline = TIMELINES[mode]
     stop = STOP[mode]
     so = ROOT / "build/cosim/ridgeband_cal_cosim.so"
     if not so.exists():
@@ -131,16 +161,20 @@ def deck(mode, vddl, lv_pairs, q1_probes):
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT}/spice/ridgeband_lna.spice",
              f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-             ".options method=gear reltol=1e-4",
+             # noopiter: the operating point starts from gmin stepping. The plain Newton start sent an HBT's
+             # self-heating temperature to NaN at slow_cold sample 5 (stages off, EN low), and every stepping after
+             # it failed; the transient then ran from a broken point and EN never rose (design notes)
+             ".options method=gear reltol=1e-4 noopiter",
              "vcc VCC 0 {vdd}", "vddl VDDL 0 {vddl}"] + references()[0]
-    # bench clock, reset and enable through 50 Ohm with 200 ps edges
-    lines += ["vclk clk_s 0 PULSE(0 {vddl} 5n 200p 200p 12.3n 25n)", "rclk clk_s clk_a 50", "cclk clk_a 0 5f",
-              "vrst rst_s 0 PWL(0 0 10n 0 10.2n {vddl})", "rrst rst_s rstn_a 50", "crst rstn_a 0 5f",
-              f"ven en_s 0 PWL({enable_pwl(timeline, vddl)})", "ren en_s en_a 50", "cen en_a 0 5f"]
+    # the logic's clock, reset and enable: digital events from a file of the run folder (see CLK_RISE)
+    stim = Path(os.environ["SIGNOFF_DIR"]) / f"{mode}_stimulus.txt"
+    stim.write_text("* time clk rstn en (d_source states; written by benches/wake.py)\n"
+                    + "".join(f"{t:.6e} {c}s {r}s {e}s\n" for t, c, r, e in stimulus(mode)))
+    lines += ["astim [g_clk g_rstn g_en] stim", f'.model stim d_source input_file="{stim}"']
     # comparator decisions return through a kit gate and a bridge at vddl/2
     lines += [f"xcb{k} cmpb{k} CMP{k} VDDL 0 sg13g2_inv_1" for k in (1, 2, 3)]
     # digital nets carry a g_ prefix: ngspice names are case-blind, so none may share a name with an analog pin
-    lines += ["abin [clk_a rstn_a en_a cmpb3 cmpb2 cmpb1] [g_clk g_rstn g_en g_nc3 g_nc2 g_nc1] bin",
+    lines += ["abin [cmpb3 cmpb2 cmpb1] [g_nc3 g_nc2 g_nc1] bin",
               f".model bin adc_bridge in_low={vddl / 2:.4g} in_high={vddl / 2:.4g} rise_delay=10p fall_delay=10p",
               "ainv1 g_nc1 g_c1 dinv", "ainv2 g_nc2 g_c2 dinv", "ainv3 g_nc3 g_c3 dinv",
               ".model dinv d_inverter rise_delay=10p fall_delay=10p",
@@ -154,29 +188,45 @@ def deck(mode, vddl, lv_pairs, q1_probes):
     # every logic output reaches its analog pin through a kit buffer at transistor level on VDDL
     pin = BUFFERED
     lines += [f"xbuf_{n} {pin[n]} b_{n} VDDL 0 sg13g2_buf_1" for n in digital]
-    lines += ["cdone DONE 0 5f"]
+    # DONE leaves the IP here; its load is the rated one that an integrator's logic presents: one kit gate input
+    # (sg13g2_inv_1, its lv devices scanned with the rest) and 50 fF of route (~300 um at the ~0.15 fF/um that the
+    # logic's output load assumes). 5 fF alone let the buffer's own output stage lift DONE to 1.3386 V as done fell
+    # (x_slow_cold_high); the design notes, DONE load.
+    lines += ["xload_done done_in DONE VDDL 0 sg13g2_inv_1", "cdone DONE 0 50f"]
     # RF: 50 Ohm source (the tone) and 50 Ohm load
     if mode == "wake":
         lines += [f"vtone tone 0 PWL(0 0 {tone_pwl(TONE_START, stop)})"]
     else:
         lines += ["vtone tone 0 0"]
-    lines += ["rsrc tone RFIN 50", "rload RFOUT 0 50",
-              "xdut RFIN RFOUT VCC VDDL 0 EN IBIAS IREF1 IREF2 IREF3",
+    lines += ["rsrc tone RFIN 50", "rload RFOUT VSSO 50",
+              "xdut RFIN RFOUT VSSO VCC VDDL 0 EN IBIAS IREF1 IREF2 IREF3",
               "+ D14 D13 D12 D11 D10 D24 D23 D22 D21 D20 D34 D33 D32 D31 D30 H1 H2 H3 CLKC CMP1 CMP2 CMP3 ridgeband_lna"]
-    saves = ["v(DONE)", "v(EN)", "v(VDDL)", "v(VCC)", "i(vcc)", "i(vddl)", "v(IREF1)", "v(IREF2)", "v(IREF3)",
-             "v(tone)", "v(RFOUT)", "v(IBIAS)", "v(xdut.vcasl)", "@bibias[i]"] + [f"@biref{k}[i]" for k in (1, 2, 3)] + \
-            [f"v({pin[n]})" for n in PROBE_BITS + ["h1", "h2", "h3"]]
+    # only what the measures read: cal reads the stage currents, the targets, DONE, EN, VCAS and the codes; wake also
+    # the supplies' currents, the tone, the references' power and every sg13_lv node (lv_vmax_v)
+    saves = ["v(DONE)", "v(EN)", "v(VDDL)", "v(VCC)", "v(IREF1)", "v(IREF2)", "v(IREF3)", "v(xdut.vcasl)"] + \
+            [f"@biref{k}[i]" for k in (1, 2, 3)] + [f"v({pin[n]})" for n in PROBE_BITS]
+    written = ["time", "istage1", "istage2", "istage3", "v(DONE)", "v(EN)", "v(VCC)", "v(VDDL)", "v(IREF1)", "v(IREF2)",
+               "v(IREF3)", "iref1_src", "iref2_src", "iref3_src", "vcas"] + [f"v({pin[n]})" for n in PROBE_BITS]
+    if mode == "wake":
+        saves += ["i(vcc)", "i(vddl)", "v(tone)", "v(RFOUT)", "v(VSSO)", "v(IBIAS)", "@bibias[i]"] + \
+            [f"v({pin[n]})" for n in ("h1", "h2", "h3")]
+        written += ["i(vcc)", "i(vddl)", "v(IBIAS)", "ibias_src", "v(tone)", "v(RFOUT)", "v(VSSO)"]
     saves += [p for probes in q1_probes for p in probes]
     nodes = sorted({n for pair in lv_pairs for n in pair if n != "0"})
-    saves += [f"v({n})" for n in nodes]
-    lines += [".control", "save " + " ".join(saves),
-              f"tran 0.1n {stop:.6e} 0 2n", "set filetype=binary"]
+    saves += [f"v({n})" for n in nodes if f"v({n})".lower() not in {x.lower() for x in saves}]
+    lines += [".control", "save " + " ".join(saves)]
+    if mode == "cal":
+        # the run stops when DONE rises (no resume: see STOP); without done it runs to STOP
+        lines += [f"stop when v(DONE) > {vddl / 2:.4g}", f"tran 0.1n {stop:.6e} 0 2n"]
+    else:
+        lines += [f"tran 0.1n {stop:.6e} 0 2n"]
+    lines += ["set filetype=binary"]
     for k, probes in enumerate(q1_probes, 1):
         lines.append(f"let istage{k} = " + " + ".join(probes))
-    lines += [f"let iref{k}_src = @biref{k}[i]" for k in (1, 2, 3)] + ["let ibias_src = @bibias[i]", "let vcas = v(xdut.vcasl)"]
-    lines.append("write currents.raw time istage1 istage2 istage3 v(DONE) v(EN) i(vcc) i(vddl) v(VCC) v(VDDL) "
-                 "v(IREF1) v(IREF2) v(IREF3) v(IBIAS) iref1_src iref2_src iref3_src ibias_src vcas v(tone) v(RFOUT) "
-                 + " ".join(f"v({pin[n]})" for n in PROBE_BITS))
+    lines += [f"let iref{k}_src = @biref{k}[i]" for k in (1, 2, 3)] + ["let vcas = v(xdut.vcasl)"]
+    if mode == "wake":
+        lines += ["let ibias_src = @bibias[i]"]
+    lines.append("write currents.raw " + " ".join(written))
     if lv_pairs:
         terms = []
         for i, (a, b) in enumerate(sorted(lv_pairs)):
@@ -197,13 +247,27 @@ def deck(mode, vddl, lv_pairs, q1_probes):
     return "\n".join(lines) + "\n"
 
 
+# ngspice or d_cosim lines that void a run: errors, a crash, and the co-simulation's lost or reordered events
+BAD_LINE = re.compile(r"(?i)^\s*(error|fatal)|timestep too small|cannot open shared library|aborted"
+                      r"|simulated event is in the past|impossible delay")
+
+
+def cosim_check(text):
+    """(the lines that void a run, the count of d_cosim's 'XSPICE time is behind vtime' notices) in an ngspice log."""
+    lines = text.split("\n")
+    return [l for l in lines if BAD_LINE.search(l)], sum("XSPICE time is behind vtime" in l for l in lines)
+
+
 def run_ngspice(path, log):
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent)
     Path(log).write_text(done.stdout + done.stderr)
-    bad = [l for l in (done.stdout + done.stderr).split("\n")
-           if re.search(r"(?i)^\s*(error|fatal)|timestep too small|cannot open shared library|aborted", l)]
+    bad, behind = cosim_check(done.stdout + done.stderr)
     if done.returncode != 0 or bad:
         fail(f"ngspice failed on {path.name} (rc {done.returncode}): {bad[:3]}; see {log}")
+    if behind:
+        print(f"note: {path.name}: d_cosim's logic ran ahead of a rejected analog step {behind} times (d_cosim "
+              f"issues its outputs at the logic's own time plus its delay; it reported no input event in the past and "
+              f"no impossible output delay)")
     return done.stdout
 
 
@@ -232,7 +296,7 @@ def crossing(t, y, level, after, rising=True):
 
 
 def code_at(vec, t, when, vddl):
-    i = np.searchsorted(t, when)
+    i = min(int(np.searchsorted(t, when)), t.size - 1)
     return [sum((1 << b) * int(np.real(vec[f"v(d{s}{b})"])[i] > vddl / 2) for b in range(5)) for s in (1, 2, 3)]
 
 
@@ -243,7 +307,7 @@ def main(mode):
              Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()]
     subs = subcircuits(texts)
     shunt = references()[1]
-    top_nodes = ["RFIN", "RFOUT", "VCC", "VDDL", "0", "EN", "IBIAS", "IREF1", "IREF2", "IREF3"] + \
+    top_nodes = ["RFIN", "RFOUT", "VSSO", "VCC", "VDDL", "0", "EN", "IBIAS", "IREF1", "IREF2", "IREF3"] + \
         [f"D{s}{b}" for s in (1, 2, 3) for b in (4, 3, 2, 1, 0)] + ["H1", "H2", "H3", "CLKC", "CMP1", "CMP2", "CMP3"]
     leaves = list(flatten(subs, "ridgeband_lna", [n.lower() for n in top_nodes], "xdut"))
     # bench-level kit gates on the IP's pins, on VDDL, are sg13_lv devices too
@@ -251,6 +315,7 @@ def main(mode):
         leaves += list(flatten(subs, "sg13g2_buf_1", [p.lower(), f"b_{n}", "vddl", "0"], f"xbuf_{n}"))
     for k in (1, 2, 3):
         leaves += list(flatten(subs, "sg13g2_inv_1", [f"cmpb{k}", f"cmp{k}", "vddl", "0"], f"xcb{k}"))
+    leaves += list(flatten(subs, "sg13g2_inv_1", ["done_in", "done", "vddl", "0"], "xload_done"))
     q1 = {1: [], 2: [], 3: []}
     lv_pairs = set()
     lv_devices = []               # (instance, model, {terminal: node})
@@ -267,7 +332,8 @@ def main(mode):
     if [len(q1[k]) for k in (1, 2, 3)] != [8, 10, 10]:
         fail(f"expected 8, 10, 10 common-emitter devices in the stages, found {q1}")
     path = folder / f"{mode}.sp"
-    path.write_text(deck(mode, vddl, lv_pairs, [q1[k] for k in (1, 2, 3)]))
+    # lv_vmax_v is a wake figure: the cal run scans no sg13_lv pair
+    path.write_text(deck(mode, vddl, lv_pairs if mode == "wake" else set(), [q1[k] for k in (1, 2, 3)]))
     pairs = sorted(lv_pairs)
     out = run_ngspice(path, folder / f"{mode}.ngspice.log")
     vec = raw.read_raw(folder / "currents.raw")[-1].vectors
@@ -278,9 +344,9 @@ def main(mode):
     ok, t_done, settle, i_err = 0, [], [], []
     timeline = TIMELINES[mode]
     for n, (rise, fall, expect) in enumerate(timeline):
-        end = fall if fall is not None else (TONE_START if mode == "wake" else STOP[mode])
+        end = enable_end(mode, fall, t)
         t_up = crossing(t, done, vddl / 2, rise)
-        reached = t_up is not None and t_up < end
+        reached = t_up is not None and (t_up < end or (mode == "cal" and t_up <= end))
         if not expect:
             if reached:
                 print(f"note: done rose during the enable cut short at {rise * 1e9:.0f} ns")
@@ -298,7 +364,7 @@ def main(mode):
         tg = [float(x) for x in targets(vec, i_done, shunt)]
         errs = [float(100 * (a / b - 1)) for a, b in zip(at_done, tg)]
         i_err.append(max(abs(e) for e in errs))
-        codes = code_at(vec, t, t_up + 1e-9, vddl)
+        codes = code_at(vec, t, min(t_up + 1e-9, t[-1]), vddl)
         print(f"note: enable at {rise * 1e9:.0f} ns: done after {(t_up - rise) * 1e9:.1f} ns, codes {codes}, "
               f"stage currents at done {[round(a * 1e3, 3) for a in at_done]} mA, targets "
               f"{[round(b * 1e3, 3) for b in tg]} mA, errors {[round(e, 2) for e in errs]} %")
@@ -319,7 +385,7 @@ def main(mode):
     p = np.real(vec["v(vcc)"]) * -np.real(vec["i(vcc)"]) + np.real(vec["v(vddl)"]) * -np.real(vec["i(vddl)"])
     print(f"power_mw = {1e3 * np.trapezoid(p[window], t[window]) / (t[window][-1] - t[window][0]):.6g}")
     power_off(t, vec, p)
-    a_out = transient.sine_amplitude(t, np.real(vec["v(rfout)"]), F_TONE, t_start=STOP[mode] - 70e-12, t_stop=STOP[mode])
+    a_out = transient.sine_amplitude(t, np.real(vec["v(rfout)"] - vec["v(vsso)"]), F_TONE, t_start=STOP[mode] - 70e-12, t_stop=STOP[mode])
     a_src = transient.sine_amplitude(t, np.real(vec["v(tone)"]), F_TONE, t_start=STOP[mode] - 70e-12, t_stop=STOP[mode])
     g_tran = 20 * np.log10(2 * a_out / a_src)
     print(f"gain_tran_db = {g_tran:.6g}")
@@ -328,6 +394,14 @@ def main(mode):
     g_sp = final_codes_sp(folder, codes, vddl)
     print(f"note: .sp at the final codes: {g_sp:.3f} dB at 140 GHz")
     print(f"gain_delta_db = {abs(g_sp - g_tran):.6g}")
+
+
+def enable_end(mode, fall, t):
+    """The end of an enable's window: its fall; the last one's, the tone's start (wake) or the run's last point (cal,
+    which stops at done)."""
+    if fall is not None:
+        return fall
+    return TONE_START if mode == "wake" else float(t[-1])
 
 
 def mean_over(t, y, lo, hi):
@@ -368,7 +442,7 @@ def vcas_startup(t, vec, mode):
     en = np.real(vec["v(en)"])
     vddl = np.real(vec["v(vddl)"])
     for rise, fall, _ in TIMELINES[mode]:
-        end = fall if fall is not None else (TONE_START if mode == "wake" else STOP[mode])
+        end = enable_end(mode, fall, t)
         up = np.nonzero((t > rise) & (t < end) & (en > vddl / 2))[0]
         if not up.size:
             print(f"note: VCAS start-up, enable at {rise * 1e9:.0f} ns: the IP's EN pin did not rise")
@@ -412,7 +486,7 @@ def final_codes_sp(folder, codes, vddl):
              f".include {ROOT}/spice/ridgeband_lna.spice",
              f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
              (ROOT / "benches/lna_fixture.inc").read_text(),
-             "vp1 RFIN 0 dc 0 ac 1 portnum 1 z0 50", "vp2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50", ".control",
+             (ROOT / "benches/sp_ports.inc").read_text(), ".control",
              f"let vddl_v = {vddl}"]
     for s, c in enumerate(codes, 1):
         lines += [f"alter vd{s}{b} dc = {vddl * ((c >> b) & 1)}" for b in range(5)] + [f"alter vh{s} dc = {vddl}"]

@@ -4,166 +4,279 @@ K {}
 V {}
 S {}
 E {}
-T {lna_stage: one differential npn13G2 cascode stage, 5 x Nx=1 per side per device (10 mA target, both sides)} -600 -760 0 0 0.4 0.4 {}
-T {Q1 (common emitter) under Q2 (common base). Emitters of both sides join at E, a differential virtual ground;} -600 -720 0 0 0.2 0.2 {}
-T {the tail rppd R_T sets the stage current from the base bias, (VB - VBE) / R_T, so it is a resistor that} -600 -700 0 0 0.2 0.2 {}
-T {sets it and not the HBT area (the kit draws a 10% area mismatch per npn13G2 instance).} -600 -680 0 0 0.2 0.2 {}
-T {Repeated Nx=1 instances (no m=) so every instance gets its own mismatch draw and the draws average.} -600 -660 0 0 0.2 0.2 {}
-T {Density 1 mA per Nx=1 instance: fT ~315 GHz at Vce 1 V (tt, self-heating on), near the peak of 345 GHz} -600 -640 0 0 0.2 0.2 {}
-T {at ~2 mA but with half the power; the replica runs at the same density.} -600 -620 0 0 0.2 0.2 {}
-C {iopin.sym} -600 -600 0 0 {name=p1 lab=BP}
-C {iopin.sym} -600 -570 0 0 {name=p2 lab=BN}
-C {iopin.sym} -600 -540 0 0 {name=p3 lab=CP}
-C {iopin.sym} -600 -510 0 0 {name=p4 lab=CN}
-C {iopin.sym} -600 -480 0 0 {name=p5 lab=VCAS}
-C {iopin.sym} -600 -450 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1p0 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=XP}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=E}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 -150 0 0 {name=Q2p0 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 -180 0 1 {name=l5 sig_type=std_logic lab=CP}
-C {lab_pin.sym} -20 -150 0 0 {name=l6 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 20 -120 0 1 {name=l7 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 20 -150 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 120 0 0 0 {name=Q1p1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 140 -30 0 1 {name=l9 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 100 0 0 0 {name=l10 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 140 30 0 1 {name=l11 sig_type=std_logic lab=E}
-C {lab_pin.sym} 140 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 120 -150 0 0 {name=Q2p1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 140 -180 0 1 {name=l13 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 100 -150 0 0 {name=l14 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 140 -120 0 1 {name=l15 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 140 -150 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 240 0 0 0 {name=Q1p2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 260 -30 0 1 {name=l17 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 220 0 0 0 {name=l18 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 260 30 0 1 {name=l19 sig_type=std_logic lab=E}
-C {lab_pin.sym} 260 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 240 -150 0 0 {name=Q2p2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 260 -180 0 1 {name=l21 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 220 -150 0 0 {name=l22 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 260 -120 0 1 {name=l23 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 260 -150 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 360 0 0 0 {name=Q1p3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 380 -30 0 1 {name=l25 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 340 0 0 0 {name=l26 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 380 30 0 1 {name=l27 sig_type=std_logic lab=E}
-C {lab_pin.sym} 380 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 360 -150 0 0 {name=Q2p3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 380 -180 0 1 {name=l29 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 340 -150 0 0 {name=l30 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 380 -120 0 1 {name=l31 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 380 -150 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 480 0 0 0 {name=Q1p4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 500 -30 0 1 {name=l33 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 460 0 0 0 {name=l34 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 500 30 0 1 {name=l35 sig_type=std_logic lab=E}
-C {lab_pin.sym} 500 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 480 -150 0 0 {name=Q2p4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 500 -180 0 1 {name=l37 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 460 -150 0 0 {name=l38 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 500 -120 0 1 {name=l39 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 500 -150 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q1n0 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 720 -30 0 1 {name=l41 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 680 0 0 0 {name=l42 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 720 30 0 1 {name=l43 sig_type=std_logic lab=E}
-C {lab_pin.sym} 720 0 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 700 -150 0 0 {name=Q2n0 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 720 -180 0 1 {name=l45 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 680 -150 0 0 {name=l46 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 720 -120 0 1 {name=l47 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 720 -150 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 820 0 0 0 {name=Q1n1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 840 -30 0 1 {name=l49 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 800 0 0 0 {name=l50 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 840 30 0 1 {name=l51 sig_type=std_logic lab=E}
-C {lab_pin.sym} 840 0 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 820 -150 0 0 {name=Q2n1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 840 -180 0 1 {name=l53 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 800 -150 0 0 {name=l54 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 840 -120 0 1 {name=l55 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 840 -150 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 940 0 0 0 {name=Q1n2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 960 -30 0 1 {name=l57 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 920 0 0 0 {name=l58 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 960 30 0 1 {name=l59 sig_type=std_logic lab=E}
-C {lab_pin.sym} 960 0 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 940 -150 0 0 {name=Q2n2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 960 -180 0 1 {name=l61 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 920 -150 0 0 {name=l62 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 960 -120 0 1 {name=l63 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 960 -150 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1060 0 0 0 {name=Q1n3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1080 -30 0 1 {name=l65 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1040 0 0 0 {name=l66 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 1080 30 0 1 {name=l67 sig_type=std_logic lab=E}
-C {lab_pin.sym} 1080 0 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1060 -150 0 0 {name=Q2n3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1080 -180 0 1 {name=l69 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 1040 -150 0 0 {name=l70 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 1080 -120 0 1 {name=l71 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1080 -150 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1180 0 0 0 {name=Q1n4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1200 -30 0 1 {name=l73 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1160 0 0 0 {name=l74 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 1200 30 0 1 {name=l75 sig_type=std_logic lab=E}
-C {lab_pin.sym} 1200 0 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1180 -150 0 0 {name=Q2n4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1200 -180 0 1 {name=l77 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 1160 -150 0 0 {name=l78 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 1200 -120 0 1 {name=l79 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1200 -150 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {Q1: CE, 5 per side, Vce ~0.65 V (collector one VBE under VCAS, which tracks SENSE of the replica)} 0 60 0 0 0.2 0.2 {}
-T {Q2: CB, 5 per side, Vce ~1.0 V at VCC 2.0 V (<= 1.6 V vce_max at 2.1 V)} 0 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=RT0 w=4e-6 l=2.045e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 220 0 0 {name=l81 sig_type=std_logic lab=E}
-C {lab_pin.sym} 0 280 0 0 {name=l82 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 100 250 0 0 {name=RT1 w=4e-6 l=2.045e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 220 0 0 {name=l83 sig_type=std_logic lab=E}
-C {lab_pin.sym} 100 280 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 200 250 0 0 {name=RT2 w=4e-6 l=2.045e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 220 0 0 {name=l85 sig_type=std_logic lab=E}
-C {lab_pin.sym} 200 280 0 0 {name=l86 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=RT3 w=4e-6 l=2.045e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 220 0 0 {name=l87 sig_type=std_logic lab=E}
-C {lab_pin.sym} 300 280 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 250 0 0 {name=RT4 w=4e-6 l=2.045e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 220 0 0 {name=l89 sig_type=std_logic lab=E}
-C {lab_pin.sym} 400 280 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {R_T: 5 unit rppd of ~150 Ohm (w 4 um, l 2.045 um) in parallel = 30.0 Ohm, ~0.3 V at 10 mA.} 0 330 0 0 0.2 0.2 {}
-T {The same unit is the replica's emitter resistor, so the replica-to-core ratio is a ratio of like resistors.} 0 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 -150 0 0 {name=RCD w=2e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 -180 0 0 {name=l91 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1400 -120 0 0 {name=l92 sig_type=std_logic lab=VC}
-T {damping rppd ~100 Ohm: the shared VCAS line and its route L reach the CB bases only through it (no loop through VCAS)} 1440 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 50 0 0 {name=CCD0 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 20 0 0 {name=l93 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 1400 80 0 0 {name=l94 sig_type=std_logic lab=VCD0}
-C {sg13g2_pr/cap_cmim.sym} 1520 50 0 0 {name=CCD1 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1520 20 0 0 {name=l95 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 1520 80 0 0 {name=l96 sig_type=std_logic lab=VCD1}
-T {VCAS decoupling: 2 x cap_cmim 15 x 15 um (~0.7 pF), each in series with RDD: a damped decoupling for the CB bases' common mode} 1400 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RDD0 w=20e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 170 0 0 {name=l190 sig_type=std_logic lab=VCD0}
-C {lab_pin.sym} 1400 230 0 0 {name=l191 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1520 200 0 0 {name=RDD1 w=20e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1520 170 0 0 {name=l192 sig_type=std_logic lab=VCD1}
-C {lab_pin.sym} 1520 230 0 0 {name=l193 sig_type=std_logic lab=VSS}
-T {RDD: rppd w 20 um l 1.4 um, ~22 Ohm each (12.6 Ohm at l 0.7 um, res_typ, by .op): ~11 Ohm in all. The stage returns to ground through a few pH;} 1400 270 0 0 0.2 0.2 {}
-T {with a lossless decoupling the CB bases' common mode sees that inductance and the stage's common mode oscillates} 1400 290 0 0 0.2 0.2 {}
-T {(cmstab fast_cold code 31, hand runs: mu_cm -1.77 at 214 GHz without RDD, 1.09 with 12.6 Ohm; with the networks refitted for the drawn stage 1, -2.35 at 202 GHz with 12.6 Ohm, 1.09 with l 1.4 um). The differential mode does not see VC.} 1400 310 0 0 0.2 0.2 {}
-C {capa.sym} 1700 50 0 0 {name=CWE value=8f}
-C {lab_pin.sym} 1700 20 0 0 {name=l97 sig_type=std_logic lab=E}
-C {lab_pin.sym} 1700 80 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {estimated wire load, emitter bus} 1740 10 0 0 0.2 0.2 {}
-C {capa.sym} 1800 50 0 0 {name=CWXP value=4f}
-C {lab_pin.sym} 1800 20 0 0 {name=l99 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 1800 80 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {estimated wire load, Q1-Q2 joint} 1840 10 0 0 0.2 0.2 {}
-C {capa.sym} 1900 50 0 0 {name=CWXN value=4f}
-C {lab_pin.sym} 1900 20 0 0 {name=l101 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1900 80 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {iopin.sym} -1100 -60 0 1 {name=p1 lab=BP}
+C {iopin.sym} -1100 440 0 1 {name=p2 lab=BN}
+C {iopin.sym} -960 -470 3 0 {name=p3 lab=CP}
+C {iopin.sym} 960 -470 3 0 {name=p4 lab=CN}
+C {iopin.sym} 0 -570 3 0 {name=p5 lab=VCAS}
+C {iopin.sym} 0 370 1 0 {name=p6 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -980 0 0 0 {name=Q1p0 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -980 -200 0 0 {name=Q2p0 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -820 0 0 0 {name=Q1p1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -820 -200 0 0 {name=Q2p1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -660 0 0 0 {name=Q1p2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -660 -200 0 0 {name=Q2p2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -500 0 0 0 {name=Q1p3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -500 -200 0 0 {name=Q2p3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -340 0 0 0 {name=Q1p4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -340 -200 0 0 {name=Q2p4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 980 0 0 1 {name=Q1n0 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 980 -200 0 1 {name=Q2n0 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 820 0 0 1 {name=Q1n1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 820 -200 0 1 {name=Q2n1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 660 0 0 1 {name=Q1n2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 660 -200 0 1 {name=Q2n2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 500 0 0 1 {name=Q1n3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 500 -200 0 1 {name=Q2n3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 340 0 0 1 {name=Q1n4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 340 -200 0 1 {name=Q2n4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} -720 210 0 0 {name=RT0 w=4e-6 l=2.045e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} -360 210 0 0 {name=RT1 w=4e-6 l=2.045e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 0 210 0 0 {name=RT2 w=4e-6 l=2.045e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 360 210 0 0 {name=RT3 w=4e-6 l=2.045e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 720 210 0 0 {name=RT4 w=4e-6 l=2.045e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 0 -480 0 0 {name=RCD w=2e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} -140 -200 0 1 {name=CCD0 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 140 -200 0 0 {name=CCD1 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -140 -100 0 1 {name=RDD0 w=20e-6 l=2.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 140 -100 0 0 {name=RDD1 w=20e-6 l=2.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
+C {capa.sym} 880 210 0 0 {name=CWE value=8f}
+C {capa.sym} -200 -40 0 1 {name=CWXP value=4f}
+C {capa.sym} 200 -40 0 0 {name=CWXN value=4f}
+N -960 -170 -960 -100 {lab=XP}
+N -960 -100 -960 -30 {lab=XP}
+N -960 -230 -960 -320 {lab=CP}
+N -960 30 -960 120 {lab=E}
+N -1000 0 -1020 0 {lab=BP}
+N -1020 0 -1020 -60 {lab=BP}
+N -1000 -200 -1020 -200 {lab=VC}
+N -1020 -200 -1020 -270 {lab=VC}
+N -960 0 -920 0 {lab=VSS}
+N -960 -200 -920 -200 {lab=VSS}
+N -800 -170 -800 -100 {lab=XP}
+N -800 -100 -800 -30 {lab=XP}
+N -800 -230 -800 -320 {lab=CP}
+N -800 30 -800 120 {lab=E}
+N -840 0 -860 0 {lab=BP}
+N -860 0 -860 -60 {lab=BP}
+N -840 -200 -860 -200 {lab=VC}
+N -860 -200 -860 -270 {lab=VC}
+N -800 0 -760 0 {lab=VSS}
+N -800 -200 -760 -200 {lab=VSS}
+N -640 -170 -640 -100 {lab=XP}
+N -640 -100 -640 -30 {lab=XP}
+N -640 -230 -640 -320 {lab=CP}
+N -640 30 -640 120 {lab=E}
+N -680 0 -700 0 {lab=BP}
+N -700 0 -700 -60 {lab=BP}
+N -680 -200 -700 -200 {lab=VC}
+N -700 -200 -700 -270 {lab=VC}
+N -640 0 -600 0 {lab=VSS}
+N -640 -200 -600 -200 {lab=VSS}
+N -480 -170 -480 -100 {lab=XP}
+N -480 -100 -480 -30 {lab=XP}
+N -480 -230 -480 -320 {lab=CP}
+N -480 30 -480 120 {lab=E}
+N -520 0 -540 0 {lab=BP}
+N -540 0 -540 -60 {lab=BP}
+N -520 -200 -540 -200 {lab=VC}
+N -540 -200 -540 -270 {lab=VC}
+N -480 0 -440 0 {lab=VSS}
+N -480 -200 -440 -200 {lab=VSS}
+N -320 -170 -320 -100 {lab=XP}
+N -320 -100 -320 -30 {lab=XP}
+N -320 -230 -320 -320 {lab=CP}
+N -320 30 -320 120 {lab=E}
+N -360 0 -380 0 {lab=BP}
+N -380 0 -380 -60 {lab=BP}
+N -360 -200 -380 -200 {lab=VC}
+N -380 -200 -380 -270 {lab=VC}
+N -320 0 -280 0 {lab=VSS}
+N -320 -200 -280 -200 {lab=VSS}
+N 960 -170 960 -100 {lab=XN}
+N 960 -100 960 -30 {lab=XN}
+N 960 -230 960 -320 {lab=CN}
+N 960 30 960 120 {lab=E}
+N 1000 0 1020 0 {lab=BN}
+N 1020 0 1020 -60 {lab=BN}
+N 1000 -200 1020 -200 {lab=VC}
+N 1020 -200 1020 -270 {lab=VC}
+N 960 0 920 0 {lab=VSS}
+N 960 -200 920 -200 {lab=VSS}
+N 800 -170 800 -100 {lab=XN}
+N 800 -100 800 -30 {lab=XN}
+N 800 -230 800 -320 {lab=CN}
+N 800 30 800 120 {lab=E}
+N 840 0 860 0 {lab=BN}
+N 860 0 860 -60 {lab=BN}
+N 840 -200 860 -200 {lab=VC}
+N 860 -200 860 -270 {lab=VC}
+N 800 0 760 0 {lab=VSS}
+N 800 -200 760 -200 {lab=VSS}
+N 640 -170 640 -100 {lab=XN}
+N 640 -100 640 -30 {lab=XN}
+N 640 -230 640 -320 {lab=CN}
+N 640 30 640 120 {lab=E}
+N 680 0 700 0 {lab=BN}
+N 700 0 700 -60 {lab=BN}
+N 680 -200 700 -200 {lab=VC}
+N 700 -200 700 -270 {lab=VC}
+N 640 0 600 0 {lab=VSS}
+N 640 -200 600 -200 {lab=VSS}
+N 480 -170 480 -100 {lab=XN}
+N 480 -100 480 -30 {lab=XN}
+N 480 -230 480 -320 {lab=CN}
+N 480 30 480 120 {lab=E}
+N 520 0 540 0 {lab=BN}
+N 540 0 540 -60 {lab=BN}
+N 520 -200 540 -200 {lab=VC}
+N 540 -200 540 -270 {lab=VC}
+N 480 0 440 0 {lab=VSS}
+N 480 -200 440 -200 {lab=VSS}
+N 320 -170 320 -100 {lab=XN}
+N 320 -100 320 -30 {lab=XN}
+N 320 -230 320 -320 {lab=CN}
+N 320 30 320 120 {lab=E}
+N 360 0 380 0 {lab=BN}
+N 380 0 380 -60 {lab=BN}
+N 360 -200 380 -200 {lab=VC}
+N 380 -200 380 -270 {lab=VC}
+N 320 0 280 0 {lab=VSS}
+N 320 -200 280 -200 {lab=VSS}
+N -960 -100 -800 -100 {lab=XP}
+N -800 -100 -640 -100 {lab=XP}
+N -640 -100 -480 -100 {lab=XP}
+N -480 -100 -320 -100 {lab=XP}
+N -320 -100 -200 -100 {lab=XP}
+N -960 -320 -800 -320 {lab=CP}
+N -800 -320 -640 -320 {lab=CP}
+N -640 -320 -480 -320 {lab=CP}
+N -480 -320 -320 -320 {lab=CP}
+N 200 -100 320 -100 {lab=XN}
+N 320 -100 480 -100 {lab=XN}
+N 480 -100 640 -100 {lab=XN}
+N 640 -100 800 -100 {lab=XN}
+N 800 -100 960 -100 {lab=XN}
+N 320 -320 480 -320 {lab=CN}
+N 480 -320 640 -320 {lab=CN}
+N 640 -320 800 -320 {lab=CN}
+N 800 -320 960 -320 {lab=CN}
+N -960 -320 -960 -470 {lab=CP}
+N 960 -320 960 -470 {lab=CN}
+N -1100 -60 -1020 -60 {lab=BP}
+N -1020 -60 -860 -60 {lab=BP}
+N -860 -60 -700 -60 {lab=BP}
+N -700 -60 -540 -60 {lab=BP}
+N -540 -60 -380 -60 {lab=BP}
+N 380 -60 540 -60 {lab=BN}
+N 540 -60 700 -60 {lab=BN}
+N 700 -60 860 -60 {lab=BN}
+N 860 -60 1020 -60 {lab=BN}
+N 1020 -60 1140 -60 {lab=BN}
+N 1140 -60 1140 440 {lab=BN}
+N 1140 440 -1100 440 {lab=BN}
+N -1020 -270 -860 -270 {lab=VC}
+N -860 -270 -700 -270 {lab=VC}
+N -700 -270 -540 -270 {lab=VC}
+N -540 -270 -380 -270 {lab=VC}
+N -380 -270 -140 -270 {lab=VC}
+N -140 -270 0 -270 {lab=VC}
+N 0 -270 140 -270 {lab=VC}
+N 140 -270 380 -270 {lab=VC}
+N 380 -270 540 -270 {lab=VC}
+N 540 -270 700 -270 {lab=VC}
+N 700 -270 860 -270 {lab=VC}
+N 860 -270 1020 -270 {lab=VC}
+N 0 -570 0 -510 {lab=VCAS}
+N 0 -450 0 -270 {lab=VC}
+N -960 120 -800 120 {lab=E}
+N -800 120 -720 120 {lab=E}
+N -720 120 -640 120 {lab=E}
+N -640 120 -480 120 {lab=E}
+N -480 120 -360 120 {lab=E}
+N -360 120 -320 120 {lab=E}
+N -320 120 0 120 {lab=E}
+N 0 120 320 120 {lab=E}
+N 320 120 360 120 {lab=E}
+N 360 120 480 120 {lab=E}
+N 480 120 640 120 {lab=E}
+N 640 120 720 120 {lab=E}
+N 720 120 800 120 {lab=E}
+N 800 120 880 120 {lab=E}
+N 880 120 960 120 {lab=E}
+N -720 300 -360 300 {lab=VSS}
+N -360 300 -140 300 {lab=VSS}
+N -140 300 0 300 {lab=VSS}
+N 0 300 140 300 {lab=VSS}
+N 140 300 360 300 {lab=VSS}
+N 360 300 720 300 {lab=VSS}
+N 720 300 880 300 {lab=VSS}
+N -720 120 -720 180 {lab=E}
+N -720 240 -720 300 {lab=VSS}
+N -360 120 -360 180 {lab=E}
+N -360 240 -360 300 {lab=VSS}
+N 0 120 0 180 {lab=E}
+N 0 240 0 300 {lab=VSS}
+N 360 120 360 180 {lab=E}
+N 360 240 360 300 {lab=VSS}
+N 720 120 720 180 {lab=E}
+N 720 240 720 300 {lab=VSS}
+N 880 120 880 180 {lab=E}
+N 880 240 880 300 {lab=VSS}
+N -140 -270 -140 -230 {lab=VC}
+N -140 -170 -140 -130 {lab=VCD0}
+N -140 -70 -140 -10 {lab=VSS}
+N -140 -10 -140 300 {lab=VSS}
+N -200 -100 -200 -70 {lab=XP}
+N -200 -10 -140 -10 {lab=VSS}
+N 140 -270 140 -230 {lab=VC}
+N 140 -170 140 -130 {lab=VCD1}
+N 140 -70 140 -10 {lab=VSS}
+N 140 -10 140 300 {lab=VSS}
+N 200 -100 200 -70 {lab=XN}
+N 200 -10 140 -10 {lab=VSS}
+N 0 300 0 370 {lab=VSS}
+C {lab_pin.sym} -920 0 0 1 {name=l1 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -920 -200 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -760 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -760 -200 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -600 0 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -600 -200 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -440 0 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -440 -200 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -280 0 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -280 -200 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 0 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 -200 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 0 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 -200 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 0 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 -200 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 0 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 -200 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 -200 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} -140 -145 0 0 {name=l21 sig_type=std_logic lab=VCD0}
+C {lab_wire.sym} 140 -145 0 0 {name=l22 sig_type=std_logic lab=VCD1}
+C {lab_wire.sym} 0 -270 0 0 {name=l23 sig_type=std_logic lab=VC}
+C {lab_wire.sym} -640 -100 0 0 {name=l24 sig_type=std_logic lab=XP}
+C {lab_wire.sym} 640 -100 0 0 {name=l25 sig_type=std_logic lab=XN}
+C {lab_wire.sym} -210 120 0 0 {name=l26 sig_type=std_logic lab=E}
+T {RT0} -708 204 0 0 0.2 0.2 {}
+T {RT1} -348 204 0 0 0.2 0.2 {}
+T {RT2} 12 204 0 0 0.2 0.2 {}
+T {RT3} 372 204 0 0 0.2 0.2 {}
+T {RT4} 732 204 0 0 0.2 0.2 {}
+T {RCD} 12 -486 0 0 0.2 0.2 {}
+T {RDD0} -185 -106 0 0 0.2 0.2 {}
+T {RDD1} 152 -106 0 0 0.2 0.2 {}
+T {lna_stage: differential npn13G2 cascode, 10 mA (stages 2 and 3); the N half is the P half's mirror} -1100 -720 0 0 0.4 0.4 {}
+T {Repeated Nx=1 instances, no m=: each draws its own mismatch. npn13G2 substrate (S) on VSS. E joins the halves' emitters: a virtual ground for the differential mode.} -1100 -670 0 0 0.2 0.2 {}
+T {Run history (RDD's sizing, the drawn core's checks): the design notes, sections Drawn core: lna_stage1 and Drawn core: lna_stage.} -1100 -648 0 0 0.2 0.2 {}
+T {Q2p0-Q2p4, Q2n0-Q2n4: common base, 5 x Nx=1 a side; Vce ~1.0 V at VCC 2.0 V, under vce_max 1.6 V at 2.1 V} 1180 -208 0 0 0.2 0.2 {}
+T {Q1p0-Q1p4, Q1n0-Q1n4: common emitter, 5 x Nx=1 a side at 1 mA each: fT ~315 GHz (tt), near the 345 GHz peak at half its current} 1180 -8 0 0 0.2 0.2 {}
+T {RT0-RT4: rppd w 4 l 2.045 um, ~150 Ohm each, 30.0 Ohm in all: (VB - VBE) / R_T sets 10 mA; the replica's emitter unit too} 1180 192 0 0 0.2 0.2 {}
+T {CWE (E), CWXP (XP), CWXN (XN): estimated wire loads, ideal C} 1180 214 0 0 0.2 0.2 {}
+T {RCD: rppd w 2 l 0.5 um, ~100 Ohm: the shared VCAS line reaches the CB bases only through it} 110 -488 0 0 0.2 0.2 {}
+T {CCD0, CCD1: cap_cmim 15 x 15 um, ~0.34 pF each: the CB bases' decoupling} 110 -466 0 0 0.2 0.2 {}
+T {RDD0, RDD1: rppd w 20 l 2.8 um, ~40 Ohm, in series with each CCD: damps the CB bases' common mode} 110 -444 0 0 0.2 0.2 {}

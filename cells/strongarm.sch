@@ -226,3 +226,11 @@ C {sg13g2_pr/cap_cmim.sym} 1400 3900 0 0 {name=C2 model=cap_cmim w=14e-6 l=14e-6
 C {lab_pin.sym} 1400 3870 0 0 {name=l135 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1400 3930 0 0 {name=l136 sig_type=std_logic lab=VSS}
 T {C2: integration cap on DN, as C1} 1440 3880 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 4100 0 0 {name=CQ model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 4070 0 0 {name=l137 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 0 4130 0 0 {name=l138 sig_type=std_logic lab=VSS}
+T {CQ: latch cap on Q, 7 x 7 um (~75 fF, the kit's smallest cap_cmim): when MNR pulls Q down in ~0.2 ns, MPQB's gate and the latch's other overlaps kick QB below ground, where only the weak MPQ can lift it; without CQ/CQB MPQ saw 1.331 V drain-source (QB -71 mV at VDDL 1.26 V, ss, 0 C; design notes, comparator). With them the kick is under 10 mV at every corner, and CMP follows the decision 2 to 3.5 ns later (16.5 ns after the edge at slow_hot for a near-zero input), read 50 ns after the edge} 40 4080 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 4100 0 0 {name=CQB model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 4070 0 0 {name=l139 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1400 4130 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {CQB: latch cap on QB, as CQ (Q falling kicks QB; QB falling kicks Q)} 1440 4080 0 0 0.15 0.15 {}

@@ -145,7 +145,7 @@ def model(plt, spec, out):
 
 SIMULATED = {"model": "model (gain against the transistor chain)", "logic": "RTL", "flow": "routed logic",
              "comp": "transistors (the StrongARM, schematic: not drawn)"}
-TRANSISTORS = "transistors (stage 1, its DAC and replica extracted)"
+TRANSISTORS = "transistors (the stage cores, bias_dac1 and replica1 extracted)"
 
 
 def table(spec):

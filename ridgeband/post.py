@@ -2,11 +2,15 @@
 
     python3 -m ridgeband.post sp       gain_140_db, bw3db_ghz, s11_max_db at the trim codes; mu_min over the
                                        trim codes and codes 0 and 31 (1 to 300 GHz); mu_band_min, the same
-                                       over 100 to 200 GHz (a project figure, no locked row)
+                                       over 100 to 200 GHz; f_peak_ghz, where the passband (100 to 200 GHz)
+                                       peaks, and gain_min_130_150_db, the least gain from 130 to 150 GHz
+                                       (project figures, no locked rows). bw3db_ghz is the 3-dB band about the
+                                       peak, 0 when 140 GHz lies outside it, and a note then says so
     python3 -m ridgeband.post noise    nf_140_db, referred to a 290 K source (noiseless source resistor in the deck)
     python3 -m ridgeband.post cmstab   mu_cm_min over every common-mode two-port the deck wrote
-    python3 -m ridgeband.post stage1   mag_140_db, stage 1's maximum available (or stable) gain at 140 GHz, and
-                                       k_140, its stability factor there
+    python3 -m ridgeband.post stage1   mag_140_db, a stage cell's maximum available (or stable) gain at 140 GHz,
+    python3 -m ridgeband.post stage    and k_140, its stability factor there (benches/stage1.sp: lna_stage1;
+                                       benches/stage.sp: lna_stage; both write stage.raw)
 
 Each figure is printed as "name = number". A missing or broken raw file raises, so the bench fails.
 """
@@ -42,9 +46,15 @@ def sp_figures(folder):
         if not np.any(inband):
             raise ValueError(f"the sweep has no point from {BAND[0]:g} to {BAND[1]:g} Hz")
         band.append(rf.mu_min(fo[inband], so[inband])[1])
-    return {"gain_140_db": rf.value_at(f, gain, F0), "bw3db_ghz": rf.bw3db(f, gain, F0) / 1e9,
+    pb = rf.band_about_peak(f, gain, F0)
+    if pb["bw"] == 0:
+        print(f"note: 140 GHz lies outside the 3-dB band about the peak ({pb['f_lo'] / 1e9:.1f} to "
+              f"{pb['f_hi'] / 1e9:.1f} GHz, peak {pb['g_peak']:.2f} dB at {pb['f_peak'] / 1e9:.1f} GHz): "
+              "bw3db_ghz = 0")
+    return {"gain_140_db": rf.value_at(f, gain, F0), "bw3db_ghz": pb["bw"] / 1e9,
             "s11_max_db": rf.s11_max_db(f, s[:, 0, 0], 130e9, 150e9), "mu_min": min(mus),
-            "mu_band_min": min(band)}
+            "mu_band_min": min(band), "f_peak_ghz": pb["f_peak"] / 1e9,
+            "gain_min_130_150_db": rf.gain_min_db(f, gain, 130e9, 150e9)}
 
 
 def noise_figures(folder):
@@ -67,17 +77,18 @@ def cmstab_figures(folder):
     return {"mu_cm_min": worst}
 
 
-def stage1_figures(folder):
-    f, s = rf.sparams_from_plot(_plot(folder, "stage1.raw"))
+def stage_figures(folder):
+    f, s = rf.sparams_from_plot(_plot(folder, "stage.raw"))
     rf.check_forward(f, s, F0)
     g, k = rf.mag_db(s)
     return {"mag_140_db": rf.value_at(f, g, F0), "k_140": rf.value_at(f, k, F0)}
 
 
 def main(argv):
-    which = {"sp": sp_figures, "noise": noise_figures, "cmstab": cmstab_figures, "stage1": stage1_figures}
+    which = {"sp": sp_figures, "noise": noise_figures, "cmstab": cmstab_figures, "stage1": stage_figures,
+             "stage": stage_figures}
     if len(argv) != 2 or argv[1] not in which:
-        sys.exit("usage: python3 -m ridgeband.post sp|noise|cmstab|stage1")
+        sys.exit("usage: python3 -m ridgeband.post sp|noise|cmstab|stage1|stage")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     for name, value in which[argv[1]](folder).items():
         print(f"{name} = {value:.6g}")

@@ -7,8 +7,11 @@ s_1_2, s_2_1, s_2_2 (s_i_j: wave out of port i for a wave into port j); sparams_
 Equations:
     gain_db          G = 20 log10 |S21|
     s11_max_db       max over f1 <= f <= f2 of 20 log10 |S11|
-    bw3db            width f_hi - f_lo of the contiguous band around f0 with G(f) >= G(f0) - 3 dB;
-                     each edge by linear interpolation of G between the two samples around the crossing
+    peak             f_pk, G_pk: the largest sampled G over the passband window (100 to 200 GHz)
+    bw3db            width f_hi - f_lo of the contiguous band around the peak f_pk with G(f) >= G_pk - 3 dB,
+                     and 0 when f0 (140 GHz) lies outside [f_lo, f_hi]; each edge by linear interpolation of G
+                     between the two samples around the crossing (band_edges_3db takes its level from G(f0),
+                     the level that the first fit used; kept as the building block)
     mu               Edwards-Sinsky  mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|),
                      D = S11 S22 - S12 S21; mu > 1 at every frequency: unconditionally stable
     nf_db            F = 1 + v_in^2 / (4 k T_ref R_s), NF = 10 log10 F, where v_in^2 (V^2/Hz) is the
@@ -64,19 +67,28 @@ def value_at(freq, values, f):
     return float(np.interp(f, fr, v))
 
 
-def band_edges_3db(freq, gain, f0, drop_db=3.0):
-    """Edges (f_lo, f_hi) of the contiguous band around f0 where gain >= gain(f0) - drop_db.
-
-    gain is in dB over freq. Each edge is the linear interpolation between the last sample inside
-    and the first sample outside the band. Raises ValueError if an edge lies outside the sweep.
-    """
-    fr = _freq(freq)
+def _gain(fr, gain):
     g = np.asarray(gain, dtype=float)
     if g.shape != fr.shape or not np.all(np.isfinite(g)):
         raise ValueError("gain must be finite and match frequency")
+    return g
+
+
+def band_edges_3db(freq, gain, f0, drop_db=3.0, level=None):
+    """Edges (f_lo, f_hi) of the contiguous band around f0 where gain >= gain(f0) - drop_db (or >= level).
+
+    gain is in dB over freq. Each edge is the linear interpolation between the last sample inside
+    and the first sample outside the band. Raises ValueError if an edge lies outside the sweep, or
+    if f0 itself lies under the level.
+    """
+    fr = _freq(freq)
+    g = _gain(fr, gain)
     _in_range(fr, f0, "f0")
     g0 = float(np.interp(f0, fr, g))
-    level = g0 - drop_db
+    if level is None:
+        level = g0 - drop_db
+    elif g0 < level:
+        raise ValueError(f"the gain at {f0:g} Hz ({g0:.3f} dB) is under the level {level:.3f} dB")
     # put f0 itself in the grid so that the walk starts inside the band
     k = int(np.searchsorted(fr, f0))
     if k < fr.size and fr[k] == f0:
@@ -102,10 +114,52 @@ def band_edges_3db(freq, gain, f0, drop_db=3.0):
     return crossing(lo, lo - 1), crossing(hi, hi + 1)
 
 
+PASSBAND = (100e9, 200e9)   # Hz: where the passband's peak is looked for
+
+
+def peak(freq, gain, f1=PASSBAND[0], f2=PASSBAND[1]):
+    """(f_pk, G_pk): the largest sampled gain (dB) over f1 <= f <= f2, which must lie inside the sweep."""
+    fr = _freq(freq)
+    g = _gain(fr, gain)
+    if not f1 < f2:
+        raise ValueError("need f1 < f2")
+    _in_range(fr, f1)
+    _in_range(fr, f2)
+    inside = np.flatnonzero((fr >= f1) & (fr <= f2))
+    if inside.size == 0:
+        raise ValueError(f"no sample from {f1:g} to {f2:g} Hz")
+    i = inside[int(np.argmax(g[inside]))]
+    return float(fr[i]), float(g[i])
+
+
+def band_about_peak(freq, gain, f0, drop_db=3.0, window=PASSBAND):
+    """The band about the passband's peak: dict of f_peak, g_peak, f_lo, f_hi (the contiguous band around
+    the peak where gain >= g_peak - drop_db) and bw, f_hi - f_lo, or 0 when f0 lies outside [f_lo, f_hi].
+    The window is cut to the sweep: a peak at a cut end lies on the sweep's end, so its band's edge does
+    too, and band_edges_3db raises."""
+    fr = _freq(freq)
+    _in_range(fr, f0, "f0")
+    f_pk, g_pk = peak(fr, gain, max(window[0], fr[0]), min(window[1], fr[-1]))
+    f_lo, f_hi = band_edges_3db(fr, gain, f_pk, level=g_pk - drop_db)
+    return {"f_peak": f_pk, "g_peak": g_pk, "f_lo": f_lo, "f_hi": f_hi,
+            "bw": f_hi - f_lo if f_lo <= f0 <= f_hi else 0.0}
+
+
 def bw3db(freq, gain, f0):
-    """3-dB bandwidth around f0: f_hi - f_lo from band_edges_3db (gain in dB)."""
-    f_lo, f_hi = band_edges_3db(freq, gain, f0)
-    return f_hi - f_lo
+    """3-dB bandwidth about the passband's peak (gain in dB), 0 when f0 lies outside that band."""
+    return band_about_peak(freq, gain, f0)["bw"]
+
+
+def gain_min_db(freq, gain, f1, f2):
+    """Least gain (dB) over [f1, f2], the band's ends included by interpolation."""
+    fr = _freq(freq)
+    g = _gain(fr, gain)
+    if not f1 < f2:
+        raise ValueError("need f1 < f2")
+    _in_range(fr, f1)
+    _in_range(fr, f2)
+    inside = (fr >= f1) & (fr <= f2)
+    return float(min(g[inside].min(initial=np.inf), *np.interp([f1, f2], fr, g)))
 
 
 def s11_max_db(freq, s11, f1, f2):

@@ -8,16 +8,18 @@
 *     R: TopMetal2 11 mOhm/sq x 150 / 3 = 0.55 Ohm; via stack TopVia2 3 x 3 (0.12), TopVia1 4 x 4 (0.14),
 *        Via4..Via1 10 x 10 each (0.36): 1.2 Ohm. The tap carries the stage's base current (0.2 to 0.4 mA):
 *        at most 0.5 mV drop, under 0.2% of the stage current through R_T's ~0.3 V.
-*   XCh: tap decoupling, cap_cmim 12 x 12 um (1.5 fF/um^2: 0.218 pF), 5.2 Ohm at 140 GHz, so the tap stays low
-*     for the common mode at the band. With Lr it resonates near 31 GHz, Z0 = sqrt(Lr / C) = 23.5 Ohm.
+*   XCh: tap decoupling, cap_cmim 6 x 6 um (55 fF, 9.2 Ohm at 140 GHz with the damped branch beside it). It was
+*     12 x 12 um (0.218 pF); with the networks fitted on both drawn stage cells that undamped cap and the tap's
+*     route made stage 1's common mode ring near 200 GHz at fast_cold, code 31, and the sp bench read mu_min 0.58
+*     at 199 GHz (hand runs, docs/design-notes.md, Die return and the band); at 4 x 4, 6 x 6 and 8 x 8 um the same
+*     run reads 1.0719. Z0 = sqrt(Lr / C) = 46.7 Ohm.
 *   XCd, XRd: damped branch, cap_cmim 40 x 40 um (2.41 pF, n = 11 times the tap cap) in series with an rppd
-*     w 20 um, l 0.5 um (10 Ohm: 260 Ohm/sq x 0.025 plus the heads). For parallel R-C damping of an L-C the
-*     peak impedance is least, sqrt(2 (2 + n)) / n x Z0 = 0.46 Z0, at R = 8.6 Ohm (n = 11); 10 Ohm, the next
-*     round rppd size, holds the resonance to Q = 0.45 (route R included). No DC path through the branch, so
+*     w 20 um, l 0.5 um (10 Ohm: 260 Ohm/sq x 0.025 plus the heads); it now holds the route's resonance to
+*     Q = 0.22 (route R included). No DC path through the branch, so
 *     the DC resistance from LINE to TAP is the route's alone.
 * Known answer at typ (res_typ, cap_typ), LINE AC-grounded, TAP driven; Q = peak |Z_tap| / Z0; zpeak at fpeak;
 * z140 = |Z_tap| at 140 GHz. tests/test_passives.py measures each figure and parses this line:
-* known-answer: route_l=120p route_r=1.2 c_tap=218f z0=23.5 zpeak=10.5 fpeak=20g q=0.45 z140=4.68
+* known-answer: route_l=120p route_r=1.2 c_tap=55f z0=46.7 zpeak=10.2 fpeak=32.2g q=0.218 z140=9.18
 .subckt bb_feed LINE TAP VSS
 * route: estimated wire load of top metal (not a resistor device), see above
 Lr LINE lr1 120p
@@ -25,6 +27,6 @@ Rr lr1 TAP 1.2
 * damped branch: 2.41 pF holds it to Q < 1 with the 10 Ohm rppd (n = 11 x the tap cap)
 XCd TAP cd1 cap_cmim w=40e-6 l=40e-6 m=1
 XRd cd1 VSS VSS rppd w=20e-6 l=0.5e-6 m=1 b=0
-* tap decoupling: 0.218 pF, 5.2 Ohm at 140 GHz
-XCh TAP VSS cap_cmim w=12e-6 l=12e-6 m=1
+* tap decoupling: 55 fF
+XCh TAP VSS cap_cmim w=6e-6 l=6e-6 m=1
 .ends bb_feed

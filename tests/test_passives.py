@@ -426,3 +426,37 @@ def test_bb_feed_check_rejects_undamped_copy(tmp_path):
     fig = run_feed(tmp_path, wrong)
     fails = feed_check(fig, feed_stated(wrong))
     assert any(f.startswith("q ") for f in fails), f"the check passed the undamped copy: {fig}"
+
+
+# ---- die_return: the plane between the two pads' grounds (VSS PLANE VSSO) ----------------------------------
+DIE_L_HALF, DIE_R_HALF = 90e-12, 0.04     # stated in spice/die_return.spice: each half, a pad to the plane
+
+
+def die_return_z(folder, text):
+    """Z at 140 GHz from VSSO to VSS (PLANE open) and from PLANE to VSS (VSSO open), 1 A in, VSS grounded."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "die_return.spice").write_text(text)
+    deck = "\n".join(["* known-answer deck of die_return, written by tests/test_passives.py",
+                      ".include die_return.spice",
+                      "xa 0 a_pl a_out die_return", "ia 0 a_out dc 0 ac 1", "ra a_pl 0 1e12",
+                      "xb 0 b_pl b_out die_return", "ib 0 b_pl dc 0 ac 1", "rb b_out 0 1e12",
+                      ".control", "save v(a_out) v(b_pl)", f"ac lin 1 {F0:.6g} {F0:.6g}",
+                      "write die_f0.raw", ".endc", ".end", ""])
+    at_f0 = one_plot(run_ngspice(folder, deck, ["die_f0.raw"])["die_f0.raw"], "die_f0.raw")
+    return complex(at_f0["v(a_out)"][0]), complex(at_f0["v(b_pl)"][0])
+
+
+def test_die_return_known_answer(tmp_path):
+    z_pads, z_half = die_return_z(tmp_path, (SPICE / "die_return.spice").read_text())
+    w = 2 * math.pi * F0
+    assert z_pads.imag / w == pytest.approx(2 * DIE_L_HALF, rel=0.01)
+    assert z_pads.real == pytest.approx(2 * DIE_R_HALF, rel=0.01)
+    assert z_half.imag / w == pytest.approx(DIE_L_HALF, rel=0.01)      # the plane sits between the pads
+
+
+def test_die_return_check_rejects_pads_shorted(tmp_path):
+    # a deliberate wrong cell: the output half shorted, so the RFOUT pad's ground sits on the plane
+    text = (SPICE / "die_return.spice").read_text()
+    wrong = _mutate(text, r"^Lout PLANE lout1 \S+", "Lout PLANE lout1 1f", lambda c: c == 1, "output half shorted")
+    z_pads, _ = die_return_z(tmp_path, wrong)
+    assert z_pads.imag / (2 * math.pi * F0) < 0.6 * 2 * DIE_L_HALF

@@ -66,6 +66,62 @@ def test_bandwidth_is_the_contiguous_band():
     assert hi == pytest.approx(140e9 + np.sqrt(3) * 10e9, rel=1e-4)
 
 
+def test_bandwidth_about_the_peak_centred():
+    # a band-pass peaked at 140 GHz: its known width, its peak where it was put
+    freq = np.linspace(60e9, 240e9, 901)
+    g = rf.gain_db(_bandpass_s(freq)[:, 1, 0])
+    lo_x, hi_x = _edges_exact(F0, Q)
+    pb = rf.band_about_peak(freq, g, F0)
+    assert pb["f_peak"] == pytest.approx(F0, abs=0.2e9)
+    assert pb["g_peak"] == pytest.approx(20.0, abs=1e-3)
+    assert pb["bw"] == pytest.approx(hi_x - lo_x, rel=0.01)
+    assert rf.bw3db(freq, g, F0) == pytest.approx(28e9, rel=0.01)
+
+
+def test_bandwidth_zero_when_140_outside_the_band_about_the_peak():
+    # peaked at 120 GHz (edges 108.6 and 132.6 GHz): 140 GHz lies outside the band, the bandwidth is 0,
+    # though 140 GHz has its own 3-dB neighbourhood (the first fit's measure, which gives ~24 GHz)
+    freq = np.linspace(60e9, 240e9, 901)
+    g = rf.gain_db(_bandpass_s(freq, f0=120e9)[:, 1, 0])
+    lo_x, hi_x = _edges_exact(120e9, Q)
+    pb = rf.band_about_peak(freq, g, F0)
+    assert pb["f_peak"] == pytest.approx(120e9, abs=0.2e9)
+    assert pb["f_lo"] == pytest.approx(lo_x, rel=1e-3) and pb["f_hi"] == pytest.approx(hi_x, rel=1e-3)
+    assert pb["f_hi"] < F0
+    assert pb["bw"] == 0.0 and rf.bw3db(freq, g, F0) == 0.0
+    lo, hi = rf.band_edges_3db(freq, g, F0)
+    assert hi - lo > 20e9
+
+
+def test_bandwidth_about_an_off_centre_peak():
+    # peaked at 132 GHz with 140 GHz inside its band: the band about the peak, not about 140 GHz's level
+    freq = np.linspace(60e9, 240e9, 901)
+    g = rf.gain_db(_bandpass_s(freq, f0=132e9)[:, 1, 0])
+    lo_x, hi_x = _edges_exact(132e9, Q)
+    assert lo_x < F0 < hi_x
+    pb = rf.band_about_peak(freq, g, F0)
+    assert pb["f_peak"] == pytest.approx(132e9, abs=0.2e9)
+    assert pb["bw"] == pytest.approx(hi_x - lo_x, rel=0.01)
+    assert pb["bw"] == pytest.approx(132e9 / Q, rel=0.01)
+    lo, hi = rf.band_edges_3db(freq, g, F0)      # about 140 GHz's level: a different, wider band
+    assert hi - lo > 1.1 * pb["bw"]
+    # the same band in either sweep direction of the peak search: a higher second peak outside the
+    # window (100-200 GHz) is not the passband's
+    g2 = np.where(freq > 210e9, 40.0, g)
+    assert rf.band_about_peak(freq, g2, F0)["f_peak"] == pytest.approx(132e9, abs=0.2e9)
+
+
+def test_least_gain_over_band():
+    freq = np.linspace(100e9, 200e9, 101)
+    g = 20.0 - ((freq - 135e9) / 10e9) ** 2           # least in 130-150 at 150 GHz: 17.75 dB; mirrored (165 GHz): 7.75 at 130
+    assert rf.gain_min_db(freq, g, 130e9, 150e9) == pytest.approx(20.0 - 2.25, abs=1e-9)
+    assert rf.gain_min_db(freq, g[::-1], 130e9, 150e9) == pytest.approx(20.0 - 3.5 ** 2, abs=1e-9)  # mirrored: at 130
+    with pytest.raises(ValueError):
+        rf.gain_min_db(freq, g, 150e9, 130e9)
+    with pytest.raises(ValueError):
+        rf.peak(freq, g[:-1])
+
+
 def test_gain_and_bandwidth_from_ngspice_sp(run_deck):
     plot = read_raw(run_deck("vcvs_rlc_sp.cir", "vcvs_rlc_sp.raw"))[0]
     assert plot.plotname == "SP Analysis"

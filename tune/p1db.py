@@ -68,7 +68,7 @@ def base(corner, cells):
     return [kit.header(corner).rstrip(), f".include {cells}", f".include {ROOT}/spice/ridgeband_lna.spice",
             f".include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
             (ROOT / "benches/lna_fixture.inc").read_text(),
-            "rsrc rfs RFIN 50", "rload RFOUT 0 50", ".options method=trap reltol=1e-4"]
+            "rsrc rfs RFIN 50", "rload RFOUT VSSO 50", ".options method=trap reltol=1e-4"]
 
 
 def trim_deck(corner, cells):
@@ -85,7 +85,7 @@ def tone_deck(corner, cells, codes, vddl, p_dbm, name):
                                    "set filetype=binary"]
     for s, c in enumerate(codes, 1):
         lines += [f"alter vd{s}{b} dc = {vddl * ((c >> b) & 1)}" for b in range(5)] + [f"alter vh{s} dc = {vddl}"]
-    lines += ["save v(rfout) " + " ".join(f"v(xdut.{a}) v(xdut.{b})" for a, b in NODES), "op",
+    lines += ["save v(rfout) v(vsso) " + " ".join(f"v(xdut.{a}) v(xdut.{b})" for a, b in NODES), "op",
               f"tran {STEP:.4g} {T_STOP:.4g} 0 {STEP:.4g}", f"write {name}.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -95,7 +95,7 @@ def measure(path):
     t = np.real(p["time"])
     def diff(a, b):
         return np.real(p[f"v(xdut.{a})"]) - np.real(p[f"v(xdut.{b})"])
-    waves = [np.real(p["v(rfout)"])] + [diff(a, b) for a, b in NODES]
+    waves = [np.real(p["v(rfout)"] - p["v(vsso)"])] + [diff(a, b) for a, b in NODES]
     mid = 0.5 * (WINDOW[0] + WINDOW[1])
     amp = [transient.sine_amplitude(t, w, F0, *WINDOW) for w in waves]
     halves = [(transient.sine_amplitude(t, w, F0, WINDOW[0], mid), transient.sine_amplitude(t, w, F0, mid, WINDOW[1]))

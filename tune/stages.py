@@ -1,7 +1,8 @@
 """Per-stage runs: each stage cell alone, differential two-port at 100-200 GHz, ideal bias, at a corner.
 
-    python3 -m tune.stages CORNER [OUT]     table of MAG/MSG, K, NFmin and Zopt at 140 GHz per stage kind,
-                                            current per instance and cascode-base voltage (the record of R7)
+    python3 -m tune.stages CORNER [OUT]     table of MAG/MSG at 130, 140 and 150 GHz, and K, NFmin and Zopt at
+                                            140 GHz, per stage kind, current per instance and cascode-base
+                                            voltage (the record of R7; the band's bound, R30)
 
 The stage (lna_stage1: 4 + 4 instances a side; lna_stage: 5 + 5) is driven and read through ideal differential
 couplers (bench elements: a VCVS senses V(p) - V(n), two CCCS put the port current into p and out of n; 100 Ohm
@@ -34,14 +35,20 @@ def ptat(corner):
     return (kit.corners()[corner]["temp"] + 273.15) / T_NOM
 
 
-def netlist(kind):
+def netlist(kind, corner=None):
     """The stage's netlist: the xschem netlist, or signoff's extraction of the drawn block
     (build/extracted/<kind>.spice, which `signoff extract` writes) when RIDGEBAND_EXTRACTED lists the kind
-    (comma-separated; `make tune-drawn` sets it). A listed kind with no extraction fails."""
+    (comma-separated; `make tune-drawn` sets it). With RIDGEBAND_STRAPS=1 as well, the extraction with the drawn
+    straps' R and L put in at the corner's temperature (build/straps/<corner>/<kind>_straps.spice, which
+    tune.straps writes; `make tune-drawn TUNE_STRAPS=1`). A listed kind with no such file fails."""
     if kind in os.environ.get("RIDGEBAND_EXTRACTED", "").split(","):
         drawn = ROOT / "build/extracted" / f"{kind}.spice"
+        if os.environ.get("RIDGEBAND_STRAPS") == "1":
+            if corner is None:
+                raise ValueError("RIDGEBAND_STRAPS needs the corner")
+            drawn = ROOT / "build/straps" / corner / f"{kind}_straps.spice"
         if not drawn.exists():
-            raise FileNotFoundError(f"{drawn}: run `signoff extract` for the drawn {kind} first")
+            raise FileNotFoundError(f"{drawn}: run `signoff extract` (and tune.straps) for the drawn {kind} first")
         return drawn
     return ROOT / "build/xschem" / f"{kind}.spice"
 
@@ -51,7 +58,7 @@ def deck(corner, kind, n_inst, points, f1=100e9, f2=200e9, step=1e9, header=None
     header: the models' lines (default: kit.header(corner)); cells: the netlist file that holds the stage's
     subcircuit (default: netlist(kind)). The model bench passes signoff's own."""
     vdd = kit.corners()[corner]["vdd"]
-    lines = [(header or kit.header(corner)).rstrip(), f".include {cells or netlist(kind)}",
+    lines = [(header or kit.header(corner)).rstrip(), f".include {cells or netlist(kind, corner)}",
              "vcc vccn 0 {vdd}", "vcas vcasn 0 {vdd - 0.05}", "vb vbn 0 0.9",
              "lbp vbn bp 1u", "lbn vbn bn 1u", "lcp vccn cp 1u", "lcn vccn cn 1u",
              f"xs bp bn cp cn vcasn 0 {kind}",
@@ -85,6 +92,14 @@ def load(path):
     return f, s, cy, np.real(p["nfmin"]), 100 * (1 + sopt) / (1 - sopt)
 
 
+def figures(data):
+    """(MAG/MSG dB at 130, 140 and 150 GHz, K, NFmin dB and Zopt at 140 GHz) of a loaded stage run."""
+    f, s, cy, nfmin, zopt = data
+    g, k = rf.mag_db(s)
+    j = int(np.argmin(abs(f - 140e9)))
+    return [rf.value_at(f, g, fx) for fx in (130e9, 140e9, 150e9)], k[j], nfmin[j], zopt[j]
+
+
 def run(corner, kind, points, out, **sweep):
     """Run the points (deck's) and load each; sweep: f1, f2, step of the deck."""
     kit.run(deck(corner, kind, KINDS[kind], points, **sweep), out, f"stages_{kind}")
@@ -96,18 +111,16 @@ def main(argv):
     out = Path(argv[2] if len(argv) > 2 else ROOT / "build/tune/stages") / corner
     scale = ptat(corner)
     print(f"# per-stage runs at {corner} (tune.stages): differential two-port of each stage cell, ideal bias;")
-    print(f"# current per instance = the 27 C value x {scale:.3f} (PTAT reference); values at 140 GHz")
-    print("# stage       mA/inst(27C)  VCC-VCAS  MAG/MSG dB    K   NFmin dB  Zopt (Ohm, differential)")
+    print(f"# current per instance = the 27 C value x {scale:.3f} (PTAT reference); values at 140 GHz but the MAG's")
+    print("# stage       mA/inst(27C)  VCC-VCAS  MAG/MSG dB at 130  140  150 GHz    K   NFmin dB  Zopt (Ohm, differential)")
     for kind in KINDS:
         points = [(f"{kind}_{ii}_{iv}", i * scale, d) for ii, i in enumerate(I_INST) for iv, d in enumerate(VCAS_DROP)]
         data = run(corner, kind, points, out)
-        print(f"# {kind}: {netlist(kind).relative_to(ROOT)}")
+        print(f"# {kind}: {netlist(kind, corner).relative_to(ROOT)}")
         for (tag, i, d) in points:
-            f, s, cy, nfmin, zopt = data[tag]
-            g, k = rf.mag_db(s)
-            j = int(np.argmin(abs(f - 140e9)))
-            print(f"{kind:11s}  {i / scale * 1e3:6.2f}      {d:5.2f} V   {g[j]:6.2f}   {k[j]:6.3f}  {nfmin[j]:6.2f}"
-                  f"   {zopt[j].real:6.1f} {zopt[j].imag:+6.1f}j")
+            (g130, g140, g150), k, nfmin, zopt = figures(data[tag])
+            print(f"{kind:11s}  {i / scale * 1e3:6.2f}      {d:5.2f} V   {g130:6.2f} {g140:6.2f} {g150:6.2f}       "
+                  f"{k:6.3f}  {nfmin:6.2f}   {zopt.real:6.1f} {zopt.imag:+6.1f}j")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 Magic's IHP set-up writes rppd without EXTBlock. As the kit's own rppd cell has it, EXTBlock covers the
 resistor's poly (GatPoly 5/0 and PolyRes 128/0) and its salicide block (28/0), grown by the 0.18 um of the
 kit's pSD over poly; the guard ring stays outside it.
-Usage: $PYTHON_EXE layout/lna_stage1_extblock.py FILE.gds
+Usage: $PYTHON_EXE layout/lib/rppd_extblock.py FILE.gds (called by the stage scripts)
 """
 import sys
 

@@ -1,0 +1,125 @@
+"""Put the drawn straps of the stage cells into an extracted netlist, for a hand run (capacitance is all that
+signoff extracts from these cells; docs/design-notes.md, "Drawn core: lna_stage1").
+
+    python3 layout/lib/add_straps.py CELLS.spice STRAPS.txt [--rfactor 1.23] > CELLS_R.spice
+
+STRAPS.txt holds the `strap` lines that layout/lna_stage1.tcl and layout/lna_stage.tcl print (make layout),
+each after a line `cell NAME`: per device column k its base, collector, emitter and Q1-Q2 joint, per column pair
+i its tail and VSS bus path, per link i (i >= 1) the emitter strap from pair i - 1's axis to pair i's; R at 27 C
+(times --rfactor, 1.23 for 85 C) and L. The extracted devices carry no
+names, so the P devices (base BP) take the columns left of the centre line (0 .. npair - 1) and the N devices
+the rest, in the order found; columns of one side differ only in their bus lengths. Column k is in pair k // 2. Series R and L go between each device terminal and its
+net; the pairs' emitter nodes are chained by the strap between neighbouring pairs (the net e stays on pair 0).
+"""
+import argparse
+import re
+import sys
+from collections import defaultdict
+
+
+def read_straps(path):
+    straps, cell = defaultdict(dict), None
+    for line in open(path):
+        f = line.split()
+        if not f:
+            continue
+        if f[0] == "cell":
+            cell = f[1]
+        elif f[0] == "strap":
+            if cell is None:
+                sys.exit(f"{path}: a strap line before any 'cell' line")
+            straps[cell][(f[1], int(f[2]))] = (float(f[3]), float(f[4]))
+    if not straps:
+        sys.exit(f"{path}: no strap lines")
+    return straps
+
+
+def patch_cell(lines, st, rfac):
+    """lines: the body of one extracted .subckt; returns the new body."""
+    out, extra = [], []
+    n = {"p": 0, "n": 0, "p2": 0, "n2": 0}
+    rt = 0
+    npair = max(k for (w, k) in st if w == "tail") + 1
+
+    def series(tag, a, b, key):
+        r, l = st[key]
+        mid = f"{a}_{tag}m"
+        extra.append(f"Rs_{tag} {a} {mid} {r * rfac:.5g}")
+        extra.append(f"Ls_{tag} {mid} {b} {l:.5g}")
+
+    for line in lines:
+        f = line.split()
+        if f and f[0].startswith("X") and len(f) > 5 and f[5].lower() == "npn13g2":
+            c, b, e, s = f[1:5]
+            if b.upper() in ("BP", "BN"):          # Q1
+                side = "p" if b.upper() == "BP" else "n"
+                k = n[side] + (0 if side == "p" else npair)
+                n[side] += 1
+                i = k // 2
+                series(f"b{k}", f"sb{k}", b, ("base", k))
+                series(f"e{k}", f"se{k}", f"ea{i}" if i else "e", ("emit", k))
+                series(f"x{k}", f"sx{k}", c, ("xj", k))
+                out.append(f"{f[0]} sx{k} sb{k} se{k} {s} " + " ".join(f[5:]))
+                continue
+            if b.lower() == "vc":                  # Q2
+                side = "p" if c.upper() == "CP" else "n"
+                k = n[side + "2"] + (0 if side == "p" else npair)
+                n[side + "2"] += 1
+                series(f"c{k}", f"sc{k}", c, ("coll", k))
+                out.append(f"{f[0]} sc{k} {b} {e} {s} " + " ".join(f[5:]))
+                continue
+        if f and f[0].startswith("X") and len(f) > 4 and f[4] == "rppd" and "w=4u" in f and f[1] == "e":
+            i = rt
+            rt += 1
+            series(f"t{i}", f"st{i}", f"ea{i}" if i else "e", ("tail", i))
+            series(f"v{i}", f"sv{i}", f[2], ("vss", i))
+            out.append(f"{f[0]} st{i} sv{i} " + " ".join(f[3:]))
+            continue
+        out.append(line.rstrip("\n"))
+    if rt != npair or n["p"] != npair or n["n"] != npair:
+        sys.exit(f"found {rt} tail units, {n['p']} + {n['n']} Q1 for {npair} pairs")
+    # the emitter strap between neighbouring pairs' axes, as drawn (the `strap link` lines: two pitches a link where
+    # a pair is two columns). The first cut took twice a pad's half strap, p - 2 hw = 5.35 um, for a 14.4 um link
+    for i in range(1, npair):
+        if ("link", i) not in st:
+            sys.exit(f"no 'strap link {i}' line: run make layout again for the link lines")
+        r, l = st[("link", i)]
+        a = f"ea{i - 1}" if i > 1 else "e"
+        extra.append(f"Rs_l{i} {a} sl{i} {r * rfac:.5g}")
+        extra.append(f"Ls_l{i} sl{i} ea{i} {l:.5g}")
+    return out + extra
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cells")
+    ap.add_argument("straps")
+    ap.add_argument("--rfactor", type=float, default=1.23)
+    a = ap.parse_args(argv)
+    straps = read_straps(a.straps)
+    text = open(a.cells).read().splitlines(True)
+    out, body, cell, done = [], [], None, set()
+    for line in text:
+        m = re.match(r"\.subckt\s+(\S+)", line, re.I)
+        if m and m.group(1) in straps:
+            cell = m.group(1)
+            out.append(line.rstrip("\n"))
+            continue
+        if cell and re.match(r"\.ends", line, re.I):
+            out += patch_cell(body, straps[cell], a.rfactor)
+            out.append(line.rstrip("\n"))
+            done.add(cell)
+            cell, body = None, []
+            continue
+        if cell:
+            body.append(line)
+        else:
+            out.append(line.rstrip("\n"))
+    missing = set(straps) - done
+    if missing:
+        sys.exit(f"{a.cells}: no extracted .subckt for {sorted(missing)}")
+    print("\n".join(out))
+
+
+if __name__ == "__main__":
+    main()

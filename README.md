@@ -1,7 +1,8 @@
 # ridgeband_lna
 
-A 140 GHz fully differential low-noise amplifier IP on IHP SG13G2 for the receive channel of a passive
-millimetre-wave imaging pixel. Three npn13G2 cascode stages are coupled by centre-tapped transformers: each
+A 140 GHz low-noise amplifier IP on IHP SG13G2 for the receive channel of a passive millimetre-wave imaging pixel.
+Its core is differential between single-ended 50 Ohm pins: a balun at RFIN and one at RFOUT turn the single-ended
+ports into the differential core's. Three npn13G2 cascode stages are coupled by centre-tapped transformers: each
 stage's base and collector bias enters through the winding centre taps, so no blocking capacitor sits in the
 signal path. The amplifier is powered only while its row is scanned, and on every enable a successive-approximation
 loop (SystemVerilog logic, co-simulated through ngspice d_cosim and Verilator) recalibrates each stage's current
@@ -10,11 +11,27 @@ against a replica, a 5-bit current DAC and a StrongARM comparator, then raises d
 ```
  RFIN 50R  BALUN_IN        STAGE 1            XFMR12        STAGE 2        XFMR23        STAGE 3       BALUN_OUT  RFOUT 50R
  ───────▶ )||( ──B1──▶ [Q1/Q2 cascode] ──▶ )||( ──B2──▶ [Q1/Q2] ──▶ )||( ──B3──▶ [Q1/Q2] ──▶ )||( ───────▶
-          CT=VB1         E1─R_T─GND     CT=VCC1 CT=VB2   E2─R_T   CT=VCC2 CT=VB3  E3─R_T    CT=VCC3
+          CT=VB1         E1─R_T─VSS     CT=VCC1 CT=VB2   E2─R_T   CT=VCC2 CT=VB3  E3─R_T    CT=VCC3
  bias loop per stage:  IBIAS ─▶ bias_dac (D[4:0], H, EN) ─▶ hv PMOS mirror ─▶ Q_ref ─ R_feed ─▶ VBk (centre tap)
                        VDDL ─ R_sense ─ SENSEk ─ Q_rep (on VBk)      VDDL ─ R_ref ─ IREFk (reference)
                        SENSEk, IREFk ─▶ strongarm (CLKC) ─▶ CMPk ─▶ ridgeband_cal ─▶ Dk[4:0], Hk
 ```
+
+## Grounds and the band
+
+- Grounds: VSS is the RFIN pad's ground, the IP's reference (the input's and the supplies' return); VSSO is the RFOUT
+  pad's ground, the output's reference. The input balun returns at VSS, the output balun at VSSO, and every other
+  block on the die's ground plane between them; the two pads' grounds meet only through the plane
+  (spice/die_return.spice: 90 pH and 40 mOhm a half, an estimate, stated there with its reason). The port was
+  called GND before; ngspice ties any node of that name to its ground, so no impedance could sit in series with it.
+  Integration rule: keep the two baluns' returns apart. A return that both share is a feedback path around the
+  chain's gain; `make return-sweep` (tune/returns.py, docs/returns.md) gives the largest shared return that keeps
+  mu >= 1 at each corner: 0.7 pH at tt, 2 pH or more at slow_hot and slow_cold, 0.1 pH at fast_cold (its run of
+  2026-12-23 on the networks the chain carries).
+- Bandwidth: the 3-dB bandwidth is the width of the contiguous band around the passband's peak (the largest gain
+  from 100 to 200 GHz) where the gain stays within 3 dB of that peak, and 0 when 140 GHz lies outside that band
+  (ridgeband/rf.py, band_about_peak; the sp bench then says so in a note). The sp bench also prints f_peak_ghz and
+  gain_min_130_150_db, the least gain from 130 to 150 GHz (project figures, not rows).
 
 ## Reference inputs
 
@@ -30,67 +47,85 @@ references and 0.12 mW the IP's own (wake bench, hand run at tt, 2026-12-22).
 ## Results
 
 Worst over the four corners and the seeded samples, from the `signoff run signoff/ridgeband_lna.toml` of the CI run
-made on a clean clone of commit 3a7ffeb on 2026-12-23, whose verdict was SIGNOFF OPEN (all that failed stands in
-signoff/pending; .ci/run exit 0). In that run stage 1 (lna_stage1), its DAC (bias_dac1) and its replica (replica1)
-are drawn and simulated as signoff extracts them (capacitance); every other block is its schematic (stages 2 and 3,
-their DACs and replicas, the comparators, vcas_bias) or a lumped model (windings, feeds, returns), as the plan has
-it. So "extracted" below means: with stage 1's core extracted (signoff itself calls such a run "on the schematic",
-since not every block is drawn). The datasheet (docs/datasheet.md) has the same table with margins, and the curves.
+made on a clean clone of commit b61826d on 2026-12-23, whose verdict was SIGNOFF OPEN (all that failed stands in
+signoff/pending; .ci/run exit 0). In that run both stage cores (lna_stage1 for stage 1, lna_stage for stages 2 and
+3), bias_dac1 and replica1 are drawn and simulated as signoff extracts them (capacitance only); every other block is
+its schematic (the DACs and replicas of stages 2 and 3, the comparators, vcas_bias) or a lumped model (windings,
+feeds, returns), as the plan has it. So "extracted" below means: with those four blocks extracted (signoff itself
+calls such a run "on the schematic", since not every block is drawn). The datasheet (docs/datasheet.md) has the same
+table with margins, the band about the peak at each corner, and the curves.
 
 | row | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|
-| gain | >= 15 dB | 17.66 dB (tt 33.60) | slow_hot | extracted | met |
-| bandwidth | >= 20 GHz | 27.00 GHz | fast_cold | extracted | met (about the 140 GHz level; the response peaks at 121-132 GHz: datasheet) |
-| input_match | <= -8 dB | -13.85 dB | fast_cold | extracted | met |
-| stability | >= 1 | 1.088 | fast_cold | extracted | met |
-| cm_stability | >= 1 | 1.0899 | every corner and code | extracted | met |
-| noise_figure | <= 11 dB | 9.85 dB | slow_hot | extracted | met (stretch 8 dB missed) |
-| function_tt | >= 15 dB | 33.38 dB | tt | extracted | met |
-| function | >= 15 dB | 17.46 dB | slow_hot | extracted | met |
-| wake_time | <= 1500 ns | 960.4 ns | slow_cold | extracted | met |
-| wake_settled | <= 2 % | 0.058 % | fast_cold | extracted | met |
-| final_codes_gain | <= 1 dB | 0.293 dB | fast_cold | extracted | met |
-| calibrated_current | <= 5 % | 3.28 % | tt sample 3 | extracted | met |
-| startup | >= 2 | 2 | all | extracted | met |
-| lv_stress | <= 1.32 V | 1.3105 V | fast_cold | extracted | met |
-| power | <= 105 mW | 84.79 mW | tt | extracted | met |
+| gain | >= 15 dB | 15.8 dB | slow_hot | extracted | met with capacitance only; missed with the straps' estimated L (11.05 dB, pending gain_with_straps) |
+| bandwidth | >= 20 GHz | 23.2 GHz | fast_cold | extracted | met |
+| input_match | <= -8 dB | -11.55 dB | fast_cold | extracted | met |
+| stability | >= 1 | 1.072 | fast_cold | extracted | met |
+| cm_stability | >= 1 | 1.027 | fast_cold | extracted | met |
+| noise_figure | <= 11 dB | 10.18 dB | slow_hot | extracted | met (stretch 8 dB missed: 10.18 dB) |
+| function_tt | >= 15 dB | 30.04 dB | tt | extracted | met |
+| function | >= 15 dB | 15.56 dB | slow_hot | extracted | met |
+| wake_time | <= 1500 ns | 960.6 ns | slow_hot | extracted | met |
+| wake_settled | <= 2 % | 0.05517 % | fast_cold | extracted | met |
+| final_codes_gain | <= 1 dB | 0.2766 dB | fast_cold | extracted | met |
+| calibrated_current | <= 5 % | 3.222 % | slow_cold sample 7 | extracted | met |
+| startup | >= 2 | 2 | tt | extracted | met |
+| lv_stress | <= 1.32 V | 1.289 V | fast_cold | extracted | met |
+| power | <= 105 mW | 84.67 mW | tt | extracted | met |
 | dac_span | >= 30 % | 30.37 % | slow_cold sample 14 | extracted | met |
 | quantisation | <= 2 % | 1.977 % | fast_cold sample 8 | extracted | met |
-| comparator_offset | +-1.5 % | -0.90 % (3 sigma, 30 samples) | fast_cold | schematic (not drawn) | met |
-| ratio_error | <= 2 % | 3.92 % (2.52 % on the schematic, run of a99008f) | slow_hot sample 5 | extracted | open: three attempts (docs/attempts/ratio_error.md) |
-| model_agreement | <= 1 dB | 0.18 dB | slow_hot | model against the chain, extracted | met |
-| p1db_stretch | >= 0 dBm (stretch) | -0.91 dBm | slow_hot | model | missed (stretch; the chain's own -0.68 dBm, docs/p1db.md) |
-| logic_bench | 0 failures | 0 | | RTL (Verilator) | met |
-| logic_reset | 0 unknowns | 0 | | RTL (Icarus) | met |
-| flow_violations | 0 | 0 | | routed logic (ORFS) | met |
-| flow_setup_slack | >= 0 ns | 1.45 ns | slow | routed logic (ORFS), 5% derate | met |
-| flow_hold_slack | >= 0 ns | 0.123 ns | fast | routed logic (ORFS), 5% derate | met |
+| comparator_offset | >= -1.5 and <= 1.5 % | -0.9016 % | fast_cold, 3sigma of 30 samples | schematic (not drawn) | met |
+| ratio_error | <= 2 % | 2.99 % | slow_hot sample 5 | extracted | open: three attempts (docs/attempts/ratio_error.md) |
+| model_agreement | <= 1 dB | 0.5075 dB | slow_hot | model against the chain, extracted | met |
+| p1db_stretch | >= 0 dBm | -1.017 dBm | slow_cold | model | missed (stretch; the chain's own -1.57 dBm at slow_cold, docs/p1db.md) |
+| logic_bench | <= 0 | 0 | tt | RTL (Verilator) | met |
+| logic_reset | <= 0 | 0 | tt | RTL (Icarus) | met |
+| flow_violations | <= 0 | 0 | tt | routed logic (ORFS) | met |
+| flow_setup_slack | >= 0 ns | 1.45 ns | tt | routed logic (ORFS), 5% derate | met |
+| flow_hold_slack | >= 0 ns | 0.1233 ns | tt | routed logic (ORFS), 5% derate | met |
+
+**Open with the straps:** signoff extracts the drawn stage cores with capacitance only. With their straps' R and
+estimated L put in by hand (layout/lib/add_straps.py; design notes, "Drawn core: lna_stage1"), the stage MAG at
+140 GHz at slow_hot falls from 9.9 to 8.0-8.3 dB and the chain's gain from 15.80 to 11.05 dB, under the gain row:
+on the mirrored floor plan each side's differential emitter current crosses the row on the emitter strap. A
+checkerboard floor plan (P and N columns alternating, branch h-fp, not merged) closes that loop within each pair
+but couples each side's base to the other side's cascode node and collector (K 1.18-1.50); with a VSS shield
+between the tracks it keeps K at 4.1 and the straps cost 0.77 dB, but NFmin rises 0.5 dB (design notes). Facing
+rows (each P device facing its N partner across one short emitter strap; branches h-fr and h-int, not merged)
+cut the straps' cost to 0.25-0.34 dB a stage, and refitted on the strapped cells the chain with straps keeps the
+gain row at slow_hot (15.5-15.6 dB), but signoff's capacitance-only view then misses the function row there
+(14.7-14.9 dB). The floor plan is still open: three attempts in docs/attempts/gain_with_straps.md (signoff/pending,
+gain_with_straps).
 
 The drawn blocks, each judged alone in its own configuration in the same CI run (SIGNOFF PASS each): DRC 0 in the
 kit's KLayout deck, LVS match, capacitance extracted.
 
-| block | configuration | area | wiring | its row |
-|---|---|---|---|---|
-| lna_stage1 (layout/lna_stage1.tcl) | signoff/lna_stage1.toml | 3247 um2 | 95.6 fF | stage1_gain: 140 GHz MAG 9.28 dB at slow_hot (>= 8) |
-| bias_dac1 (layout/bias_dac1.tcl) | signoff/bias_dac1.toml | 8187 um2 | 2390 fF | dac1_span: 30.54% at slow_hot (>= 30) |
-| replica1 (layout/replica1.tcl) | signoff/replica1.toml | 18831 um2 | 517 fF | replica1_ratio: 0.37% nominal (<= 2) |
+| block | configuration | area | its row |
+|---|---|---|---|
+| lna_stage1 (layout/lna_stage1.tcl) | signoff/lna_stage1.toml | 4941 um2 | stage1_gain: 140 GHz MAG at slow_hot (>= 8 dB) |
+| lna_stage (layout/lna_stage.tcl) | signoff/lna_stage.toml | 5628 um2 | stage_gain: 140 GHz MAG at slow_hot (>= 8 dB) |
+| bias_dac1 (layout/bias_dac1.tcl) | signoff/bias_dac1.toml | 8187 um2 | dac1_span (>= 30%) |
+| replica1 (layout/replica1.tcl) | signoff/replica1.toml | 18831 um2 | replica1_ratio (<= 2%) |
 
-![stage 1](layout/lna_stage1.png) ![bias DAC 1](layout/bias_dac1.png) ![replica 1](layout/replica1.png)
+![stage 1](layout/lna_stage1.png) ![stages 2 and 3](layout/lna_stage.png) ![bias DAC 1](layout/bias_dac1.png) ![replica 1](layout/replica1.png)
 
-The planted faults, each caught in that run's faults check (4 of 4) or its block's: two in the bias feeds (the
-stages' CB-base damping left out of lna_stage, the base feed's damping left out) fail cm_stability; one in the chain
-(stage 2's cascode base wired to its base-bias tap) fails model_agreement, the model fitted on the stage cells no
-longer agreeing with the transistor chain; one in the logic (bit 0 decided on the comparator's level) fails
-logic_bench; one in the layout (stage 1's VC Via1 left out) fails lvs in signoff/lna_stage1.toml. The crossings
-outside CI are in docs/crossings.md (run on the schematic design); the one that breaks a limit (lv at slow, cold and
-the top supply) stands in signoff/pending.
+The planted faults in that run's faults check, 3 of 4 caught: the base feed's damping left out fails cm_stability;
+stage 2's cascode base wired to its base-bias tap fails model_agreement (the model fitted on the stage cells no
+longer agrees with the transistor chain); bit 0 decided on the comparator's level fails logic_bench. The stages'
+CB-base damping left out (RDD, both stage cores) is no longer caught since the band refit: cm_stability 1.0268 at
+fast_cold against 1.0273 without it; it stays in, listed in signoff/pending. One in the layout (stage 1's VC Via1 left
+out) fails lvs in signoff/lna_stage1.toml. The crossings outside CI (docs/crossings.md, `make crossings` rerun on
+this design) hold every row that their benches measure.
 
-Runtime of that CI run: the whole .ci/run took about 39 minutes on 8 cores; the spec checks of the chain's signoff
-run 2001 s, its faults check 124 s. One run each, from that run's folders: wake ~10 minutes a corner (the drawn DAC
-extracted), cal ~3 minutes a sample, model 20-55 s, sp 15-36 s, logic 12 s, flow 70 s. CI runs: sp, noise, cmstab,
-wake, model 4 each; cal 32; dac 80; replica 80; comp 120 (30 samples at each corner); logic and flow once; the three
-block configurations a few seconds each. Outside CI: `make tune` about 11 minutes on one core, `make crossings` 36
-runs, about 25 minutes on three cores, `make p1db` 12 to 25 minutes a corner with two ngspice runs.
+Runtime of that CI run: the whole .ci/run took 37 minutes on 8 cores; the chain's spec checks 1047 s, its faults
+check 143 s. CPU time from that run's folders (`python3 -m ridgeband.runtime build/signoff/ridgeband_lna`), 151
+minutes in all: cal 56 (32 runs, 105 s each), wake 24 (4, 354 s each), replica 23 (80), comp 13 (120), dac 8 (80),
+the four faults 17, cmstab 3.7, model 2.5, sp 1.4, flow 1.1, noise 1.0, logic 0.2; the four block configurations a
+few seconds each. The spans are wall time a run: a helper's layout and simulation runs (two at a time) shared the
+8 cores during that CI run, so they may exceed the CPU time. A second whole CI run, on a clean clone of 80595b9
+(the stage scripts' strap lines only changed), gave the same table, SIGNOFF OPEN, .ci/run exit 0, in 27 minutes;
+its folders add up to 174 minutes with another helper's runs beside it. Outside CI: `make tune` about 11 minutes on one core, `make crossings` 36 runs, about 30 minutes on
+two cores, `make p1db` 35 to 40 minutes a corner with one ngspice run (the four corners at once).
 
 ## Set-up
 
@@ -98,17 +133,24 @@ The project needs the sign-off command `signoff` (installed on this machine; `si
 sign-off: its last line is the verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that all that
 failed stands in signoff/pending).
 
-    make demo      # the main job: builds the netlists and the logic's co-simulation library, then the wake bench at tt
+    make help      # the targets, one line each
+    make demo      # the main job: builds, then the wake bench at tt (build/demo); prints its figures (done time,
+                   # codes, stage currents and their errors, gain) and writes its plot build/demo/wake.png
     make test      # builds, then the measurement and co-simulation tests (pytest)
     make stages    # the per-stage runs at tt, slow_hot and fast_cold, recorded in docs/tuning.md
     make tune      # the fit of the four networks from per-stage runs at the four corners, recorded in docs/tuning.md
-    make tune-drawn # the same with stage 1 as extracted from its layout (the chain's networks)
+    make tune-drawn # the same with both stage cores as extracted from their layouts (the chain's networks)
     make layout    # the drawn blocks from their Magic Tcl scripts (layout/), into build/layout
     make crossings # each block's shortest bench at the crossing corners of tune/crossings.toml (outside CI),
                    # recorded in docs/crossings.md
     make model     # the Verilog-A model (model/ridgeband_lna.va) through OpenVAF (part of make)
     make p1db      # the compression sweep of the transistor chain at each corner (outside CI), recorded in
                    # docs/p1db.md and model/op1db.toml
+
+PDK_ROOT defaults to /opt/pdk (as in CI). `make demo` and `make test` install with pip the Python packages they
+import when one is missing (numpy, scipy, pytest; matplotlib for the demo's plot). The tools' output goes to logs,
+one a step: build/log/<step>.log from make (xschem_<cell>, model, pip), build/log/ci_<step>.log from CI; a failed
+step prints the end of its log.
 
 CI (.ci/run) installs what it uses, builds from source, runs `make test`, prints signoff/pending, then
 `signoff run` on each configuration in signoff/ (the chain's, and one for each drawn block). The chain's
@@ -124,6 +166,6 @@ constraints and script), benches/ (ngspice decks, the wake/cal and model command
 benches/logic/), tune/ (per-stage runs of the stage cells, the lumped-network solver, the chain cascade and the fit
 of the networks, the compression sweep, the crossing corners), ridgeband/ (measurements in Python: raw files, gain,
 bandwidth, S11, mu, noise figure, settling, sine amplitude, worst over corners; the datasheet's plots and table),
-tests/ (cases/, fixtures/, faults/), signoff/ (configuration, locked limits, pending), docs/ (datasheet and its
+tests/ (cases/, faults/), signoff/ (configuration, locked limits, pending), docs/ (datasheet and its
 plots in docs/img, design notes, review table, tuning record, compression record, crossings, attempts at rows still
 missed).

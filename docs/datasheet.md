@@ -16,11 +16,12 @@ files by `python3 -m ridgeband.datasheet` (ridgeband/datasheet.py), and the tabl
 
 | pin | direction | domain | function |
 |---|---|---|---|
-| RFIN | in | RF | 50 Ohm single-ended input (balun_in) |
-| RFOUT | out | RF | 50 Ohm single-ended output (balun_out) |
+| RFIN | in | RF | 50 Ohm single-ended input (balun_in), referenced to VSS |
+| RFOUT | out | RF | 50 Ohm single-ended output (balun_out), referenced to VSSO |
 | VCC | supply | 1.9-2.1 V | RF core: collector taps through their feeds, VCAS |
 | VDDL | supply | 1.14-1.26 V | bias: DACs, replicas, references' R_ref, comparators |
-| GND | ground | | every block's return |
+| VSS | ground | | the RFIN pad's ground: the input's reference and the supplies' return; the input balun returns here |
+| VSSO | ground | | the RFOUT pad's ground: the output's reference; the output balun returns here. VSS and VSSO meet on the die only through its ground plane (spice/die_return.spice); keep the two baluns' returns apart (Integration) |
 | EN | in | VDDL | enable: the bias (DACs, VCAS) on; low draws nothing from VCC |
 | IBIAS | in | VDDL | DAC reference current, 150 uA at 27 C (50 uA a DAC), PTAT |
 | IREF1, IREF2, IREF3 | in | VDDL | the stages' current references, sunk from the pins: 1, 1.25, 1.25 mA at 27 C, PTAT |
@@ -31,7 +32,9 @@ files by `python3 -m ridgeband.datasheet` (ridgeband/datasheet.py), and the tabl
 
 `ridgeband_cal` (rtl/ridgeband_cal.sv, the logic beside it): clk (40 MHz from the system), rst_n, en, cmp[2:0] in;
 code1..code3[4:0], half[2:0], bias_en, clkc, done out. bias_en drives EN, codeK drives DK, half drives H, clkc
-drives CLKC; CMPk returns as cmp[k-1].
+drives CLKC; CMPk returns as cmp[k-1]. done's rated load, as the wake bench draws it where DONE leaves the IP: one sg13g2 gate input
+and 50 fF of route (about 300 um); under about 15 fF of route the kit buffer that drives DONE lifts its own output
+over the 1.32 V lv limit as done falls (docs/design-notes.md, DONE load).
 
 ## Supplies, conditions and references
 
@@ -78,28 +81,28 @@ Every row of the specification, worst over the four corners and the seeded sampl
 
 | row | limit | worst | where | margin | simulated | status |
 |---|---|---|---|---|---|---|
-| gain | >= 15 dB | 17.66 dB | slow_hot | +2.657 dB | transistors (stage 1, its DAC and replica extracted) | met |
-| bandwidth | >= 20 GHz | 27 GHz | fast_cold | +7.004 GHz | transistors (stage 1, its DAC and replica extracted) | met |
-| input_match | <= -8 dB | -13.85 dB | fast_cold | +5.847 dB | transistors (stage 1, its DAC and replica extracted) | met |
-| stability | >= 1 | 1.088  | fast_cold | +0.08794  | transistors (stage 1, its DAC and replica extracted) | met |
-| cm_stability | >= 1 | 1.09  | tt | +0.08992  | transistors (stage 1, its DAC and replica extracted) | met |
-| noise_figure | <= 11 dB | 9.851 dB | slow_hot | +1.149 dB | transistors (stage 1, its DAC and replica extracted) | met |
-| noise_figure_stretch | <= 8 dB | 9.851 dB | slow_hot | -1.851 dB | transistors (stage 1, its DAC and replica extracted) | missed (stretch) |
-| function_tt | >= 15 dB | 33.38 dB | tt | +18.38 dB | transistors (stage 1, its DAC and replica extracted) | met |
-| function | >= 15 dB | 17.46 dB | slow_hot | +2.462 dB | transistors (stage 1, its DAC and replica extracted) | met |
-| wake_time | <= 1500 ns | 960.4 ns | slow_cold | +539.6 ns | transistors (stage 1, its DAC and replica extracted) | met |
-| wake_settled | <= 2 % | 0.05778 % | fast_cold | +1.942 % | transistors (stage 1, its DAC and replica extracted) | met |
-| final_codes_gain | <= 1 dB | 0.2933 dB | fast_cold | +0.7067 dB | transistors (stage 1, its DAC and replica extracted) | met |
-| calibrated_current | <= 5 % | 3.276 % | tt sample 3 | +1.724 % | transistors (stage 1, its DAC and replica extracted) | met |
-| startup | >= 2 | 2  | tt | +0  | transistors (stage 1, its DAC and replica extracted) | met |
-| lv_stress | <= 1.32 V | 1.31 V | fast_cold | +0.00954 V | transistors (stage 1, its DAC and replica extracted) | met |
-| power | <= 105 mW | 84.79 mW | tt | +20.21 mW | transistors (stage 1, its DAC and replica extracted) | met |
-| dac_span | >= 30 % | 30.37 % | slow_cold sample 14 | +0.3727 % | transistors (stage 1, its DAC and replica extracted) | met |
-| quantisation | <= 2 % | 1.977 % | fast_cold sample 8 | +0.02307 % | transistors (stage 1, its DAC and replica extracted) | met |
-| comparator_offset | >= -1.5 and <= 1.5 % | -0.9024 % | fast_cold, 3sigma of 30 samples | +0.5976 % | transistors (the StrongARM, schematic: not drawn) | met |
-| ratio_error | <= 2 % | 3.921 % | slow_hot sample 5 | -1.921 % | transistors (stage 1, its DAC and replica extracted) | missed |
-| model_agreement | <= 1 dB | 0.1825 dB | slow_hot | +0.8175 dB | model (gain against the transistor chain) | met |
-| p1db_stretch | >= 0 dBm | -0.907 dBm | slow_hot | -0.907 dBm | model (gain against the transistor chain) | missed (stretch) |
+| gain | >= 15 dB | 15.8 dB | slow_hot | +0.8041 dB | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| bandwidth | >= 20 GHz | 23.2 GHz | fast_cold | +3.2 GHz | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| input_match | <= -8 dB | -11.55 dB | fast_cold | +3.548 dB | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| stability | >= 1 | 1.072  | fast_cold | +0.07195  | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| cm_stability | >= 1 | 1.027  | fast_cold | +0.0273  | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| noise_figure | <= 11 dB | 10.18 dB | slow_hot | +0.8163 dB | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| noise_figure_stretch | <= 8 dB | 10.18 dB | slow_hot | -2.184 dB | transistors (the stage cores, bias_dac1 and replica1 extracted) | missed (stretch) |
+| function_tt | >= 15 dB | 30.04 dB | tt | +15.04 dB | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| function | >= 15 dB | 15.56 dB | slow_hot | +0.5594 dB | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| wake_time | <= 1500 ns | 960.6 ns | slow_hot | +539.4 ns | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| wake_settled | <= 2 % | 0.05517 % | fast_cold | +1.945 % | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| final_codes_gain | <= 1 dB | 0.2766 dB | fast_cold | +0.7234 dB | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| calibrated_current | <= 5 % | 3.222 % | slow_cold sample 7 | +1.778 % | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| startup | >= 2 | 2  | tt | +0  | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| lv_stress | <= 1.32 V | 1.289 V | fast_cold | +0.03127 V | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| power | <= 105 mW | 84.67 mW | tt | +20.33 mW | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| dac_span | >= 30 % | 30.37 % | slow_cold sample 14 | +0.3727 % | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| quantisation | <= 2 % | 1.977 % | fast_cold sample 8 | +0.02307 % | transistors (the stage cores, bias_dac1 and replica1 extracted) | met |
+| comparator_offset | >= -1.5 and <= 1.5 % | -0.9016 % | fast_cold, 3sigma of 30 samples | +0.5984 % | transistors (the StrongARM, schematic: not drawn) | met |
+| ratio_error | <= 2 % | 2.99 % | slow_hot sample 5 | -0.9899 % | transistors (the stage cores, bias_dac1 and replica1 extracted) | missed |
+| model_agreement | <= 1 dB | 0.5075 dB | slow_hot | +0.4925 dB | model (gain against the transistor chain) | met |
+| p1db_stretch | >= 0 dBm | -1.017 dBm | slow_cold | -1.017 dBm | model (gain against the transistor chain) | missed (stretch) |
 | logic_bench | <= 0 | 0  | tt | +0  | RTL | met |
 | logic_reset | <= 0 | 0  | tt | +0  | RTL | met |
 | flow_violations | <= 0 | 0  | tt | +0  | routed logic | met |
@@ -107,31 +110,42 @@ Every row of the specification, worst over the four corners and the seeded sampl
 | flow_hold_slack | >= 0 ns | 0.1233 ns | tt | +0.1233 ns | routed logic | met |
 
 Stretch rows are printed and gate nothing; ratio_error is open after three recorded attempts
-(docs/attempts/ratio_error.md). "transistors (stage 1, its DAC and replica extracted)" means the whole circuit in
-ngspice with lna_stage1, bias_dac1 and replica1 as signoff extracts them from their layouts (capacitance) and
-every other block as its schematic (stages 2 and 3, their DACs and replicas, the comparators, vcas_bias) or its
-lumped model (windings, feeds, returns); signoff names such a run "on the schematic", since not every block is
-drawn. The noise figure is from .noise (ngspice has no periodic noise analysis; the circuit is not clocked while it
-amplifies). The model rows are the Verilog-A model (model/ridgeband_lna.va) fitted at each corner on block runs of
-the stage cells and on the recorded compression sweep (docs/p1db.md).
+(docs/attempts/ratio_error.md). "transistors (the stage cores, bias_dac1 and replica1 extracted)" means the whole
+circuit in ngspice with lna_stage1 (stage 1's core), lna_stage (the core of stages 2 and 3), bias_dac1 and replica1
+as signoff extracts them from their layouts (capacitance only) and every other block as its schematic (the DACs and
+replicas of stages 2 and 3, the comparators, vcas_bias) or its lumped model (windings, feeds, returns); signoff
+names such a run "on the schematic", since not every block is drawn. Capacitance only: the straps' resistance and
+inductance are in no run that signoff makes; with their estimate put in by hand, the gain at 140 GHz at slow_hot
+falls from 15.80 to 11.05 dB, under the gain row (design notes, "Drawn core: lna_stage1"; signoff/pending,
+gain_with_straps). The noise figure is from .noise (ngspice has no periodic noise analysis; the circuit is not
+clocked while it amplifies). The model rows are the Verilog-A model (model/ridgeband_lna.va) fitted at each corner
+on block runs of the stage cells and on the recorded compression sweep (docs/p1db.md).
 
 
-## Where the response peaks
+## The band
 
-The gain rows are judged at 140 GHz and the bandwidth row, as its bench defines it, about 140 GHz's own level (the
-band where the gain stays within 3 dB of the gain at 140 GHz). The response itself peaks below 140 GHz, where the
-devices have more gain, and 140 GHz sits on its upper skirt (the same run's sp files at the calibrated codes):
+The bandwidth row is measured about the passband's peak: the contiguous band around the largest gain from 100 to
+200 GHz where the gain stays within 3 dB of that peak, and 0 when 140 GHz lies outside it (ridgeband/rf.py,
+band_about_peak). The same run's sp files at the calibrated codes:
 
-| corner | peak gain | at | gain at 140 GHz | band within 3 dB of the peak |
-|---|---|---|---|---|
-| tt | 36.11 dB | 128 GHz | 33.60 dB | 117.3-141.3 GHz |
-| slow_hot | 21.97 dB | 121 GHz | 17.66 dB | 107.9-136.6 GHz |
-| slow_cold | 28.49 dB | 125 GHz | 24.89 dB | 113.4-138.5 GHz |
-| fast_cold | 46.03 dB | 132 GHz | 44.98 dB | 123.0-146.2 GHz |
+| corner | peak gain | at | gain at 140 GHz | band within 3 dB of the peak | bandwidth | least gain 130-150 GHz |
+|---|---|---|---|---|---|---|
+| tt | 30.29 dB | 139 GHz | 30.26 dB | 127.9-151.4 GHz | 23.5 GHz | 28.00 dB |
+| slow_hot | 16.04 dB | 137 GHz | 15.80 dB | 121.9-149.1 GHz | 27.2 GHz | 12.59 dB |
+| slow_cold | 22.65 dB | 137 GHz | 22.50 dB | 125.1-149.7 GHz | 24.6 GHz | 19.49 dB |
+| fast_cold | 39.90 dB | 145 GHz | 39.80 dB | 131.4-154.6 GHz | 23.2 GHz | 35.85 dB |
 
-At slow_hot and slow_cold 140 GHz lies outside the 3-dB band about the peak. The networks were fitted for the
-140 GHz gain at slow_hot with the bandwidth defined as above (docs/tuning.md); a fit that centres the band on
-140 GHz has not been made. This is an open finding (docs/review.md).
+140 GHz lies inside the band at every corner, and the peak within 5 GHz of it. The least gain from 130 to 150 GHz
+at slow_hot, 12.59 dB, misses the plan's 15 dB goal (signoff/pending, band_least_gain_130_150): the stages' MAG
+falls about 1.4 dB a stage from 140 to 150 GHz.
+
+## Integration
+
+- Keep the two baluns' returns apart: VSS (the RFIN pad's ground) and VSSO (the RFOUT pad's ground) meet on the die
+  only through its plane. A return that both baluns share is a feedback path around the chain's gain; `make
+  return-sweep` (docs/returns.md) gives the largest shared return that keeps mu >= 1: 0.7 pH at tt, 2 pH or more at
+  slow_hot and slow_cold, 0.1 pH at fast_cold (nominal devices, 2026-12-23).
+- The references are PTAT and are not switched by EN (Supplies, conditions and references).
 
 ## Curves
 
@@ -160,15 +174,16 @@ fit uses the offsets -8, 0 and +8, the others are not fitted on (model bench):
 
 The drawn blocks (Magic Tcl scripts in layout/; DRC 0 and LVS match in their own configurations):
 
-![stage 1](../layout/lna_stage1.png) ![bias DAC 1](../layout/bias_dac1.png) ![replica 1](../layout/replica1.png)
+![stage 1](../layout/lna_stage1.png) ![stages 2 and 3](../layout/lna_stage.png) ![bias DAC 1](../layout/bias_dac1.png) ![replica 1](../layout/replica1.png)
 
 ## Where the figures come from
 
-The CI run on a clean clone of commit 3a7ffeb (2026-12-23, 04:17 to 04:56 UTC; `.ci/run` exit 0): `make test`
-passed, the three block configurations SIGNOFF PASS, and signoff/ridgeband_lna.toml SIGNOFF OPEN with only
-ratio_error open (spec checks 2001 s; faults 124 s, 4 of 4 caught: the two damping faults by cm_stability, the
-cascode-base fault by model_agreement, the logic fault by logic_bench). The table and the plots above were made from
-that clone's build/signoff/ridgeband_lna/spec by ridgeband/datasheet.py; the layout pictures are the committed ones
-(layout/*.png). The commit after it adds this datasheet and its plots, the README's figures, the review table and pending's
-lines, and one check of the model bench: a compression record whose small-signal gain is over 0.5 dB from the
-chain's now counts as stale too (hand run at tt after it: the same figures, build/m_tt2).
+The CI run on a clean clone of commit b61826d (2026-12-23, 16:16 to 16:53 UTC on 8 cores; `.ci/run` exit 0):
+`make test` passed (108 tests), the four block configurations SIGNOFF PASS, and signoff/ridgeband_lna.toml SIGNOFF
+OPEN (spec checks 1047 s, 24 of 25 items passed: ratio_error open; faults 143 s, 3 of 4 caught: the base feed's
+damping fault by cm_stability, the cascode-base fault by model_agreement, the logic fault by logic_bench; the
+stages' CB-base damping fault no longer caught, listed in signoff/pending). The table and the plots above were made
+from that clone's build/signoff/ridgeband_lna/spec by ridgeband/datasheet.py, the band table from the same sp
+files by ridgeband.rf.band_about_peak; the layout pictures are the committed ones (layout/*.png). The commits after
+it change only documents, the datasheet's label for the extracted cells, and the record of the hand runs with the
+straps.

@@ -2,18 +2,19 @@
 
 The record behind the model's compression parameters (model/op1db.toml, which `make p1db` writes). Command:
 `make p1db` (tune/p1db.py): the drawn blocks extracted again (`signoff extract`), then at each corner the
-transistor chain with every cell as signoff simulates it (lna_stage1, bias_dac1 and replica1 extracted, the rest
-schematic), its DC trim search (nominal sample), and a 140 GHz tone from a 50 Ohm source at 24 available powers
+transistor chain with every cell as signoff simulates it (lna_stage1, lna_stage, bias_dac1 and replica1
+extracted, the rest schematic), its DC trim search (nominal sample), and a 140 GHz tone from a 50 Ohm source at 24 available powers
 (-70 dBm, then -55 to 0 dBm in 2.5 dB steps), one transient a power: trapezoidal, steps of a fortieth of the period,
 400 ps, fundamentals over 200-400 ps. Each stage's own compression is the change of its differential
 collector-pair over base-pair voltage against the -70 dBm point; ip1_k is the input power where it is 1 dB down.
 The model bench refers those to its own frame with the gains it fits (benches/model.py, op1db_record).
 
-The run recorded here: the corners' sweeps of 2026-12-23 on the tree of commit ec08c9f with the model and sweep
-files of this landing added (the chain's circuit unchanged), two corners at a time with two ngspice runs each; each corner
-took 12 to 25 minutes. The model bench's hand runs against this record (build/m_tt, build/m2, build/m_slow_cold,
-build/m_fast_cold): op1db_dbm 0.97, -0.91, -0.64 and 1.60 dBm at tt, slow_hot, slow_cold and fast_cold, within
-0.25 dB of the transistor chain's own output 1-dB point below.
+The run recorded here: `make p1db`'s steps run by hand on 2026-12-23 on the design with both stage cores drawn and
+the networks refitted for the band (`signoff extract` of the four drawn cells, then `python3 -m tune.p1db CORNER
+build/p1db` for the four corners at once, P1DB_JOBS=1, and `python3 -m tune.p1db --record`); each corner took 35 to
+40 minutes beside other runs. Every power point ran at every corner. The model bench against this record
+(`signoff sim signoff/ridgeband_lna.toml model --corner C --samples 0`, folders /work/runs/m2_C): op1db_dbm 0.48,
+-0.69, -1.02 and 0.14 dBm at tt, slow_hot, slow_cold and fast_cold (gain_err_db 0.37, 0.51, 0.45, 0.08 dB).
 
 Failures, kept:
 - The first attempt at tt stopped: "Transient op failed, timestep too small" after the trim search. With reltol
@@ -21,157 +22,151 @@ Failures, kept:
   -11). The sweep now runs one ngspice a power (design notes, "Model and its compression sweep").
 - Two runs started together in one folder once read a half-written .spiceinit ("incomplete or empty netlist",
   fast_cold); the start-up file is now written whole and renamed.
-- At fast_cold, -5 dBm in (40 dB past the chain's 1-dB point) fails: npn13G2's temperature limiter in stage 1
+- At fast_cold, -5 dBm in (40 dB past the chain's 1-dB point) failed in the run before this one: npn13G2's temperature limiter in stage 1
   received NaN and the transient stopped at 400 ps with "Timestep too small". The point is left out and listed
   (failed_dbm); the points at -2.5 and 0 dBm ran.
 
-What it shows: stage 3 compresses first at every corner (its own 1-dB point within 0.4 dB of the chain's input
-1-dB point); stage 2 is 8 to 15 dB behind it, stage 1 14 to 36 dB. The chain's output 1-dB point is 1.08 dBm at
-tt and 1.52 dBm at fast_cold but -0.68 dBm at slow_hot and -0.57 dBm at slow_cold: the stretch row (0 dBm, on the
-model) misses at the slow corners, where stage 3's current and gain are least. The bias does not drift within the
-window (0.12 dB at the most between its halves); a drift slower than 200 ps (the base feeds' time constants) is not
-seen by this sweep.
-
-The tables below were remade from the same runs' raw files (no simulation run again; fast_cold's failed point was
-run again and failed the same way) after the sweep's fundamentals moved to the project's sine fit
-(ridgeband.transient.sine_amplitude, on the transient's own samples). The first record took them by a DFT of the
-samples interpolated linearly onto a uniform grid, which reads a sine sampled 40 times a period about 0.018 dB low:
-every power in the tables rose by that much (the chain's output 1-dB points by 0.018 dB, each stage's ip1 by at
-most 0.003 dB).
+What it shows: stage 3 compresses first at every corner (its own 1-dB point within 0.8 dB of the chain's input
+1-dB point); stage 2 is 6 to 10 dB behind it, stage 1 12 to 31 dB. The chain's output 1-dB point is -0.09 dBm at
+tt, -0.82 dBm at slow_hot, -1.57 dBm at slow_cold and -0.23 dBm at fast_cold: under the stretch row's 0 dBm (on
+the model) at every corner, by 0.1 to 1.6 dB. Against the record before the band work (1.08, -0.68, -0.57 and
+1.52 dBm) the output 1-dB point fell by 0.1 to 1.7 dB, with the networks refitted and both cores drawn; which of
+the two moved it was not run apart. The model's op1db (its fitted gains and this record) stands
+within 0.8 dB of the chain's own figure. The bias does not drift within the window (0.063 dB at the most between its
+halves); a drift slower than 200 ps (the base feeds' time constants) is not seen by this sweep.
 
 ```
 # make p1db at tt: trim codes [11, 11, 11]; tone 140 GHz, window 200-400 ps, step 0.179 ps (trapezoidal)
 # Pin dBm  Pout dBm  gain dB   stage1 dB  stage2 dB  stage3 dB  (own compression)  drift dB
-    -70.0   -36.51    33.49     +0.000    +0.000    +0.000                     0.000
-    -55.0   -21.51    33.49     -0.000    +0.000    -0.004                     0.000
-    -52.5   -19.01    33.49     -0.000    +0.000    -0.007                     0.000
-    -50.0   -16.52    33.48     -0.000    +0.001    -0.012                     0.000
-    -47.5   -14.03    33.47     -0.000    +0.001    -0.021                     0.000
-    -45.0   -11.54    33.46     -0.000    +0.002    -0.038                     0.000
-    -42.5    -9.07    33.43     -0.000    +0.003    -0.069                     0.000
-    -40.0    -6.63    33.37     -0.000    +0.005    -0.123                     0.000
-    -37.5    -4.22    33.28     -0.000    +0.010    -0.223                     0.000
-    -35.0    -1.90    33.10     -0.000    +0.019    -0.407                     0.000
-    -32.5     0.26    32.76     -0.001    +0.040    -0.759                     0.000
-    -30.0     2.14    32.14     -0.005    +0.093    -1.428                     0.000
-    -27.5     3.49    30.99     -0.018    +0.225    -2.692                     0.000
-    -25.0     4.30    29.30     -0.041    +0.436    -4.576                     0.000
-    -22.5     4.82    27.32     -0.032    +0.487    -6.598                     0.002
-    -20.0     5.13    25.13     +0.050    +0.007    -8.268                     0.004
-    -17.5     5.31    22.81     +0.316    -1.343    -9.279                     0.010
-    -15.0     5.42    20.42     +0.821    -3.424    -9.899                     0.019
-    -12.5     5.50    18.00     +1.422    -5.921   -10.313                     0.031
-    -10.0     5.56    15.56     +1.722    -8.304   -10.595                     0.039
-     -7.5     5.59    13.09     +1.295   -10.203   -10.762                     0.042
-     -5.0     5.61    10.61     -0.152   -11.427   -10.861                     0.047
-     -2.5     5.63     8.13     -2.439   -12.099   -10.915                     0.049
-      0.0     5.64     5.64     -4.882   -12.518   -10.952                     0.052
-# small-signal gain 33.492 dB; chain output 1-dB point 1.082 dBm (input -31.41 dBm)
-# stage 1: own gain 1 dB down at input -4.07 dBm, earlier stages' compression there +0.000 dB
-# stage 2: own gain 1 dB down at input -18.14 dBm, earlier stages' compression there +0.248 dB
-# stage 3: own gain 1 dB down at input -31.60 dBm, earlier stages' compression there +0.056 dB
-# worst drift between the window's halves: 0.052 dB
+    -70.0   -39.75    30.25     +0.000    +0.000    +0.000                     0.002
+    -55.0   -24.75    30.25     +0.001    +0.001    -0.001                     0.002
+    -52.5   -22.25    30.25     +0.002    +0.001    -0.002                     0.002
+    -50.0   -19.76    30.24     +0.002    +0.000    -0.005                     0.002
+    -47.5   -17.26    30.24     +0.002    -0.000    -0.010                     0.002
+    -45.0   -14.77    30.23     +0.002    -0.002    -0.019                     0.002
+    -42.5   -12.29    30.21     +0.003    -0.004    -0.035                     0.002
+    -40.0    -9.83    30.17     +0.004    -0.008    -0.064                     0.002
+    -37.5    -7.39    30.11     +0.006    -0.016    -0.116                     0.002
+    -35.0    -5.00    30.00     +0.010    -0.029    -0.210                     0.002
+    -32.5    -2.70    29.80     +0.017    -0.053    -0.382                     0.002
+    -30.0    -0.57    29.43     +0.030    -0.095    -0.702                     0.002
+    -27.5     1.25    28.75     +0.053    -0.164    -1.295                     0.002
+    -25.0     2.63    27.63     +0.092    -0.249    -2.307                     0.002
+    -22.5     3.61    26.11     +0.150    -0.343    -3.719                     0.002
+    -20.0     4.33    24.33     +0.243    -0.554    -5.294                     0.002
+    -17.5     4.83    22.33     +0.430    -1.132    -6.788                     0.002
+    -15.0     5.14    20.14     +0.795    -2.340    -7.994                     0.002
+    -12.5     5.30    17.80     +1.257    -4.152    -8.834                     0.002
+    -10.0     5.39    15.39     +1.438    -6.119    -9.372                     0.004
+     -7.5     5.44    12.94     +0.896    -7.785    -9.658                     0.008
+     -5.0     5.46    10.46     -0.618    -8.880    -9.794                     0.012
+     -2.5     5.47     7.97     -2.909    -9.501    -9.861                     0.014
+      0.0     5.48     5.48     -5.363    -9.909    -9.903                     0.016
+# small-signal gain 30.247 dB; chain output 1-dB point -0.093 dBm (input -29.34 dBm)
+# stage 1: own gain 1 dB down at input -4.58 dBm, earlier stages' compression there +0.000 dB
+# stage 2: own gain 1 dB down at input -18.07 dBm, earlier stages' compression there +0.387 dB
+# stage 3: own gain 1 dB down at input -28.74 dBm, earlier stages' compression there -0.089 dB
+# worst drift between the window's halves: 0.016 dB
 ```
 
 ```
 # make p1db at slow_hot: trim codes [18, 20, 20]; tone 140 GHz, window 200-400 ps, step 0.179 ps (trapezoidal)
 # Pin dBm  Pout dBm  gain dB   stage1 dB  stage2 dB  stage3 dB  (own compression)  drift dB
-    -70.0   -52.46    17.54     +0.000    +0.000    +0.000                     0.000
-    -55.0   -37.46    17.54     -0.000    -0.000    -0.000                     0.000
-    -52.5   -34.96    17.54     -0.000    -0.000    -0.000                     0.000
-    -50.0   -32.46    17.54     -0.000    -0.000    -0.000                     0.000
-    -47.5   -29.96    17.54     -0.000    -0.000    -0.001                     0.000
-    -45.0   -27.47    17.53     -0.000    -0.000    -0.001                     0.000
-    -42.5   -24.97    17.53     -0.000    -0.000    -0.002                     0.000
-    -40.0   -22.47    17.53     -0.000    -0.000    -0.004                     0.000
-    -37.5   -19.97    17.53     -0.000    -0.000    -0.007                     0.000
-    -35.0   -17.48    17.52     -0.000    -0.000    -0.012                     0.000
-    -32.5   -14.99    17.51     -0.001    -0.001    -0.022                     0.000
-    -30.0   -12.51    17.49     -0.001    -0.002    -0.039                     0.000
-    -27.5   -10.04    17.46     -0.002    -0.003    -0.071                     0.000
-    -25.0    -7.60    17.40     -0.003    -0.006    -0.128                     0.000
-    -22.5    -5.22    17.28     -0.005    -0.013    -0.237                     0.000
-    -20.0    -2.95    17.05     -0.009    -0.029    -0.442                     0.000
-    -17.5    -0.87    16.63     -0.016    -0.065    -0.823                     0.001
-    -15.0     0.84    15.84     -0.029    -0.141    -1.516                     0.001
-    -12.5     2.00    14.50     -0.052    -0.292    -2.666                     0.002
-    -10.0     2.63    12.63     -0.085    -0.659    -4.105                     0.006
-     -7.5     2.92    10.42     -0.139    -1.649    -5.217                     0.010
-     -5.0     3.05     8.05     -0.366    -3.146    -5.852                     0.014
-     -2.5     3.11     5.61     -1.092    -4.656    -6.169                     0.017
-      0.0     3.14     3.14     -2.618    -5.711    -6.313                     0.020
-# small-signal gain 17.536 dB; chain output 1-dB point -0.675 dBm (input -17.21 dBm)
-# stage 1: own gain 1 dB down at input -2.82 dBm, earlier stages' compression there +0.000 dB
-# stage 2: own gain 1 dB down at input -9.14 dBm, earlier stages' compression there -0.104 dB
-# stage 3: own gain 1 dB down at input -16.86 dBm, earlier stages' compression there -0.104 dB
-# worst drift between the window's halves: 0.020 dB
+    -70.0   -54.25    15.75     +0.000    +0.000    +0.000                     0.004
+    -55.0   -39.24    15.76     +0.006    +0.003    +0.006                     0.004
+    -52.5   -36.74    15.76     +0.006    +0.003    +0.006                     0.004
+    -50.0   -34.24    15.76     +0.006    +0.003    +0.006                     0.004
+    -47.5   -31.74    15.76     +0.006    +0.003    +0.005                     0.004
+    -45.0   -29.24    15.76     +0.006    +0.003    +0.005                     0.004
+    -42.5   -26.74    15.76     +0.006    +0.003    +0.005                     0.004
+    -40.0   -24.24    15.76     +0.006    +0.003    +0.003                     0.004
+    -37.5   -21.74    15.76     +0.006    +0.003    +0.001                     0.004
+    -35.0   -19.25    15.75     +0.006    +0.002    -0.002                     0.004
+    -32.5   -16.75    15.75     +0.006    +0.001    -0.008                     0.004
+    -30.0   -14.27    15.73     +0.006    +0.000    -0.019                     0.004
+    -27.5   -11.79    15.71     +0.005    -0.002    -0.039                     0.004
+    -25.0    -9.33    15.67     +0.004    -0.007    -0.075                     0.004
+    -22.5    -6.91    15.59     +0.002    -0.015    -0.141                     0.004
+    -20.0    -4.56    15.44     -0.001    -0.033    -0.264                     0.004
+    -17.5    -2.34    15.16     -0.008    -0.067    -0.494                     0.003
+    -15.0    -0.38    14.62     -0.021    -0.135    -0.930                     0.003
+    -12.5     1.15    13.65     -0.045    -0.273    -1.712                     0.003
+    -10.0     2.12    12.12     -0.090    -0.564    -2.864                     0.004
+     -7.5     2.64    10.14     -0.179    -1.208    -4.071                     0.005
+     -5.0     2.88     7.88     -0.440    -2.356    -4.906                     0.008
+     -2.5     2.98     5.48     -1.189    -3.650    -5.333                     0.009
+      0.0     3.02     3.02     -2.686    -4.608    -5.530                     0.011
+# small-signal gain 15.745 dB; chain output 1-dB point -0.823 dBm (input -15.57 dBm)
+# stage 1: own gain 1 dB down at input -3.13 dBm, earlier stages' compression there +0.000 dB
+# stage 2: own gain 1 dB down at input -8.31 dBm, earlier stages' compression there -0.150 dB
+# stage 3: own gain 1 dB down at input -14.78 dBm, earlier stages' compression there -0.170 dB
+# worst drift between the window's halves: 0.011 dB
 ```
 
 ```
 # make p1db at slow_cold: trim codes [15, 16, 16]; tone 140 GHz, window 200-400 ps, step 0.179 ps (trapezoidal)
 # Pin dBm  Pout dBm  gain dB   stage1 dB  stage2 dB  stage3 dB  (own compression)  drift dB
-    -70.0   -45.23    24.77     +0.000    +0.000    +0.000                     0.000
-    -55.0   -30.23    24.77     -0.000    -0.000    -0.001                     0.000
-    -52.5   -27.73    24.77     -0.000    -0.000    -0.001                     0.000
-    -50.0   -25.23    24.77     -0.000    -0.000    -0.002                     0.000
-    -47.5   -22.73    24.77     -0.000    -0.000    -0.004                     0.000
-    -45.0   -20.24    24.76     -0.000    -0.000    -0.007                     0.000
-    -42.5   -17.74    24.76     -0.000    -0.000    -0.013                     0.000
-    -40.0   -15.25    24.75     -0.000    -0.001    -0.023                     0.000
-    -37.5   -12.77    24.73     -0.000    -0.001    -0.041                     0.000
-    -35.0   -10.31    24.69     -0.000    -0.002    -0.073                     0.000
-    -32.5    -7.87    24.63     -0.000    -0.003    -0.131                     0.000
-    -30.0    -5.48    24.52     -0.000    -0.005    -0.237                     0.000
-    -27.5    -3.18    24.32     -0.001    -0.005    -0.433                     0.000
-    -25.0    -1.05    23.95     -0.003    +0.003    -0.804                     0.000
-    -22.5     0.77    23.27     -0.009    +0.044    -1.512                     0.001
-    -20.0     2.13    22.13     -0.020    +0.149    -2.727                     0.001
-    -17.5     3.01    20.51     -0.018    +0.151    -4.332                     0.002
-    -15.0     3.49    18.49     +0.039    -0.238    -5.952                     0.002
-    -12.5     3.76    16.26     +0.196    -1.403    -7.084                     0.003
-    -10.0     3.89    13.89     +0.353    -3.286    -7.688                     0.006
-     -7.5     3.96    11.46     +0.235    -5.318    -8.019                     0.009
-     -5.0     3.99     8.99     -0.542    -7.009    -8.203                     0.011
-     -2.5     4.01     6.51     -2.089    -8.220    -8.315                     0.011
-      0.0     4.02     4.02     -4.065    -8.974    -8.383                     0.012
-# small-signal gain 24.770 dB; chain output 1-dB point -0.566 dBm (input -24.34 dBm)
-# stage 1: own gain 1 dB down at input -4.26 dBm, earlier stages' compression there +0.000 dB
-# stage 2: own gain 1 dB down at input -13.36 dBm, earlier stages' compression there +0.142 dB
-# stage 3: own gain 1 dB down at input -24.31 dBm, earlier stages' compression there +0.010 dB
-# worst drift between the window's halves: 0.012 dB
+    -70.0   -47.54    22.46     +0.000    +0.000    +0.000                     0.004
+    -55.0   -32.53    22.47     +0.004    +0.001    +0.003                     0.004
+    -52.5   -30.03    22.47     +0.004    +0.001    +0.002                     0.004
+    -50.0   -27.53    22.47     +0.004    +0.001    +0.001                     0.004
+    -47.5   -25.03    22.47     +0.004    +0.001    +0.000                     0.004
+    -45.0   -22.53    22.47     +0.004    +0.000    -0.002                     0.004
+    -42.5   -20.04    22.46     +0.004    -0.000    -0.006                     0.004
+    -40.0   -17.55    22.45     +0.004    -0.002    -0.012                     0.004
+    -37.5   -15.06    22.44     +0.005    -0.004    -0.024                     0.004
+    -35.0   -12.59    22.41     +0.005    -0.007    -0.045                     0.004
+    -32.5   -10.13    22.37     +0.006    -0.014    -0.083                     0.004
+    -30.0    -7.72    22.28     +0.007    -0.025    -0.152                     0.004
+    -27.5    -5.37    22.13     +0.009    -0.046    -0.277                     0.004
+    -25.0    -3.14    21.86     +0.013    -0.080    -0.506                     0.004
+    -22.5    -1.14    21.36     +0.020    -0.135    -0.932                     0.004
+    -20.0     0.49    20.49     +0.032    -0.212    -1.700                     0.003
+    -17.5     1.67    19.17     +0.051    -0.322    -2.883                     0.003
+    -15.0     2.49    17.49     +0.097    -0.617    -4.260                     0.004
+    -12.5     3.01    15.51     +0.215    -1.401    -5.494                     0.004
+    -10.0     3.32    13.32     +0.375    -2.770    -6.410                     0.005
+     -7.5     3.51    11.01     +0.254    -4.352    -7.034                     0.006
+     -5.0     3.61     8.61     -0.571    -5.720    -7.397                     0.007
+     -2.5     3.65     6.15     -2.154    -6.723    -7.602                     0.007
+      0.0     3.68     3.68     -4.118    -7.403    -7.720                     0.008
+# small-signal gain 22.463 dB; chain output 1-dB point -1.567 dBm (input -23.03 dBm)
+# stage 1: own gain 1 dB down at input -4.32 dBm, earlier stages' compression there +0.000 dB
+# stage 2: own gain 1 dB down at input -13.78 dBm, earlier stages' compression there +0.155 dB
+# stage 3: own gain 1 dB down at input -22.28 dBm, earlier stages' compression there -0.120 dB
+# worst drift between the window's halves: 0.008 dB
 ```
 
 ```
 # make p1db at fast_cold: trim codes [6, 6, 6]; tone 140 GHz, window 200-400 ps, step 0.179 ps (trapezoidal)
 # Pin dBm  Pout dBm  gain dB   stage1 dB  stage2 dB  stage3 dB  (own compression)  drift dB
-    -70.0   -25.09    44.91     +0.000    +0.000    +0.000                     0.000
-    -55.0   -10.14    44.86     +0.003    -0.002    -0.048                     0.000
-    -52.5    -7.68    44.82     +0.005    -0.004    -0.087                     0.000
-    -50.0    -5.25    44.75     +0.009    -0.007    -0.157                     0.000
-    -47.5    -2.88    44.62     +0.016    -0.012    -0.283                     0.000
-    -45.0    -0.61    44.39     +0.029    -0.024    -0.515                     0.000
-    -42.5     1.44    43.94     +0.053    -0.046    -0.944                     0.000
-    -40.0     3.15    43.15     +0.100    -0.088    -1.717                     0.001
-    -37.5     4.31    41.81     +0.188    -0.163    -3.026                     0.005
-    -35.0     5.00    40.00     +0.325    -0.280    -4.790                     0.000
-    -32.5     5.51    38.01     +0.470    -0.438    -6.703                     0.001
-    -30.0     5.95    35.95     +0.607    -0.653    -8.624                     0.003
-    -27.5     6.33    33.83     +0.578    -0.872   -10.469                     0.006
-    -25.0     6.58    31.58     +0.234    -1.417   -11.771                     0.015
-    -22.5     6.72    29.22     +1.013    -3.488   -12.448                     0.031
-    -20.0     6.84    26.84     +2.531    -6.494   -12.942                     0.049
-    -17.5     6.94    24.44     +3.909    -9.523   -13.360                     0.065
-    -15.0     7.04    22.04     +4.575   -12.057   -13.687                     0.083
-    -12.5     7.10    19.60     +4.012   -13.766   -13.859                     0.092
-    -10.0     7.14    17.14     +2.412   -14.713   -13.951                     0.100
-     -7.5     7.16    14.66     +0.025   -15.224   -13.997                     0.103
-     -2.5     7.21     9.71     -5.485   -15.874   -14.053                     0.111
-      0.0     7.23     7.23     -8.003   -16.136   -14.077                     0.115
-#    -5.0 dBm: failed, left out: ngspice failed on build/p1db/fast_cold/p1db_21.sp (rc 1): ['Error: incomplete or empty netlist']
-# small-signal gain 44.912 dB; chain output 1-dB point 1.516 dBm (input -42.40 dBm)
-# stage 1: own gain 1 dB down at input -6.57 dBm, earlier stages' compression there +0.000 dB
-# stage 2: own gain 1 dB down at input -26.91 dBm, earlier stages' compression there +0.497 dB
-# stage 3: own gain 1 dB down at input -42.32 dBm, earlier stages' compression there +0.007 dB
-# worst drift between the window's halves: 0.115 dB
+    -70.0   -30.19    39.81     +0.000    +0.000    +0.000                     0.012
+    -55.0   -15.22    39.78     +0.001    -0.003    -0.018                     0.012
+    -52.5   -12.74    39.76     +0.001    -0.006    -0.033                     0.012
+    -50.0   -10.27    39.73     +0.003    -0.011    -0.060                     0.012
+    -47.5    -7.82    39.68     +0.005    -0.020    -0.107                     0.012
+    -45.0    -5.43    39.57     +0.008    -0.036    -0.193                     0.012
+    -42.5    -3.12    39.38     +0.015    -0.066    -0.346                     0.011
+    -40.0    -0.96    39.04     +0.026    -0.120    -0.624                     0.011
+    -37.5     0.93    38.43     +0.046    -0.219    -1.122                     0.010
+    -35.0     2.40    37.40     +0.083    -0.382    -1.958                     0.010
+    -32.5     3.48    35.98     +0.151    -0.600    -3.147                     0.009
+    -30.0     4.32    34.32     +0.275    -0.885    -4.544                     0.008
+    -27.5     5.02    32.52     +0.486    -1.314    -6.007                     0.007
+    -25.0     5.59    30.59     +0.890    -2.070    -7.426                     0.005
+    -22.5     6.04    28.54     +1.725    -3.455    -8.694                     0.005
+    -20.0     6.40    26.40     +2.928    -5.299    -9.904                     0.005
+    -17.5     6.65    24.15     +3.551    -6.823   -11.074                     0.009
+    -15.0     6.78    21.78     +3.630    -8.556   -11.699                     0.024
+    -12.5     6.85    19.35     +2.928   -10.024   -11.984                     0.038
+    -10.0     6.89    16.89     +1.279   -10.864   -12.098                     0.044
+     -7.5     6.91    14.41     -1.051   -11.335   -12.149                     0.051
+     -5.0     6.94    11.94     -3.774   -11.673   -12.181                     0.053
+     -2.5     6.96     9.46     -6.494   -11.984   -12.207                     0.059
+      0.0     6.98     6.98     -9.035   -12.266   -12.231                     0.063
+# small-signal gain 39.805 dB; chain output 1-dB point -0.232 dBm (input -39.04 dBm)
+# stage 1: own gain 1 dB down at input -7.55 dBm, earlier stages' compression there +0.000 dB
+# stage 2: own gain 1 dB down at input -29.33 dBm, earlier stages' compression there +0.332 dB
+# stage 3: own gain 1 dB down at input -38.11 dBm, earlier stages' compression there -0.154 dB
+# worst drift between the window's halves: 0.063 dB
 ```
-

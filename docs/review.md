@@ -68,3 +68,19 @@ build/; "CI 3a7ffeb" is the CI run on a clean clone of 3a7ffeb (2026-12-23, SIGN
 | finding | answered by | result |
 |---|---|---|
 | the gain peaks below 140 GHz; the bandwidth row measures about the 140 GHz level, not the peak | the sp files of CI 3a7ffeb at the calibrated codes (docs/datasheet.md, "Where the response peaks") | peaks at 121 (slow_hot) to 132 GHz (fast_cold); 140 GHz lies outside the 3-dB band about the peak at slow_hot (107.9-136.6 GHz) and slow_cold (113.4-138.5 GHz). Open: the networks were fitted for the 140 GHz gain at slow_hot (docs/tuning.md); no fit centring the band on 140 GHz has been made |
+
+## Review of the whole specification built (R20 to R25, R30)
+
+Hand runs of 2026-12-23 (`signoff sim signoff/ridgeband_lna.toml BENCH --corner C --samples 0`, folders build/v),
+and the CI run of a clean clone of b61826d (2026-12-23, SIGNOFF OPEN: gain 15.80 dB at slow_hot, bandwidth about the
+peak 23.2 GHz at the least, mu_min 1.072, mu_cm 1.027, NF 10.18 dB; docs/datasheet.md).
+
+| finding | answered by | result |
+|---|---|---|
+| R20 stage 1's wiring R and L not extracted | both cores redrawn (layout/lib/cascode_stage.tcl), per-net tables and strap hand runs in the design notes; pending row stage_cells_resistance (tool:) | straps 0.56-0.64% of the degeneration (DC); chain hand run on the final drawing with the straps' R and estimated L (slow_hot, /work/exp/straps): stage currents -0.41 to -0.43%, but gain at 140 GHz 15.80 -> 11.05 dB with the emitter links as drawn (13.74 dB with the first cut's 5.35 um links), S11 -18.70 -> -12.79 dB; stage MAG 9.9 -> 8.0-8.3 dB (/work/exp/le). Open: the gain row missed by estimate (pending gain_with_straps); the floor plan must close the differential emitter loop within each device pair. Facing rows (docs/attempts/gain_with_straps.md, attempt 3, branches h-fr and h-int): straps 0.25-0.34 dB a stage (make straps), the chain with straps 15.51-15.60 dB after a refit on the strapped cells, but signoff's view misses function at slow_hot (14.72-14.87 dB, wake hand runs): not merged |
+| R21 DC lines over the kit's limits | every DC path sized by the script from slow_hot + 20% and the tech LEF; it stops when one is short | lna_stage1 and lna_stage SIGNOFF PASS (DRC 0, LVS), helpers' runs |
+| R22 stability on ideal grounds | die_return cell, VSS and VSSO, ports at their own pads' grounds; make return-sweep | mu_min 1.078-1.081 at tt, slow_hot, slow_cold and 1.0719 at fast_cold after the base-tap fix; shared return: 0.7 pH tt, 2 pH or more slow_hot and slow_cold, 0.1 pH fast_cold (make return-sweep on the networks the chain carries, build/returns, 2026-12-23; docs/returns.md) |
+| R23 the search trusts its inputs | not answered in this landing (the modes) | open |
+| R24 bandwidth about the 140 GHz level | band_about_peak with three known-answer tests (tests/test_rf.py); the fit for the band | bandwidth about the peak 23.2-27.2 GHz, 140 GHz inside at every corner; peak 139 (tt), 137 GHz (slow_hot) |
+| R25 smaller points | logs under build/log, one CI line a step; ratio_error arithmetic for N = 1 and lower density | done (docs/attempts/ratio_error.md) |
+| R30 15 dB at 150 GHz beyond the kit | least gain 130-150 GHz printed (gain_min_130_150_db) and raised by the fit | 12.6 dB at slow_hot (goal 15, pending band_least_gain_130_150) |

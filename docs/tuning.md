@@ -383,3 +383,120 @@ What it shows:
   fast_cold c0   gain  40.47 dB  bw   26.0 GHz  S11 -12.91 dB  NF  4.79 dB  mu(100-200) 1.121  mu(20-300) 1.088
   fast_cold c31  gain  47.32 dB  bw   27.9 GHz  S11 -12.95 dB  NF  4.58 dB  mu(100-200) 1.116  mu(20-300) 1.088
 ```
+
+## The fit for the band, both stage cores drawn
+
+`make tune-drawn TUNE_EVALS=5000 TUNE_STARTS=10 TUNE_JOBS=5 TUNE_FLAGS=--apply` (tune/fit.py with the band's
+priorities: the locked rows with margin, 140 GHz inside a band of at least 24 GHz about the peak, the peak within
+136-144 GHz at tt and slow_hot, the least gain from 130 to 150 GHz at slow_hot raised, then a 0.5 pH shared return),
+2026-12-23, both stage cores as extracted from the mirrored floor plan, started from the networks of a development
+fit on an earlier drawing. Its best start is the chain's networks now. Failures: starts 3 and 8 (cost 291 and 322)
+end in a corner of the bounds; the fast_cold mu goal (1.12 in the cost) is traded for the bandwidth there; xfmr23's
+ls sits on its lower bound (15 pH).
+
+The chain with these networks (sp and noise benches, hand runs, build/v, nominal): gain at 140 GHz 30.26 (tt), 15.80
+(slow_hot), 22.50 (slow_cold), 39.80 dB (fast_cold); bandwidth about the peak 23.5, 27.2, 24.6, 23.2 GHz; peak at
+139, 137, 137, 145 GHz; least gain 130-150 GHz 28.0, 12.6, 19.5, 35.8 dB; S11 worst -16.7, -18.8, -20.8, -11.5 dB;
+NF 10.18 dB at slow_hot. The first chain run found fast_cold mu_min 0.58 at 199 GHz (code 31), which the
+differential cascade does not see: stage 1's common mode ringing with its base tap's undamped 0.218 pF decoupling
+(cmstab: stage 1's pair 1.056 at 204 GHz). With that cap 4 x 4, 6 x 6 or 8 x 8 um the same run reads 1.0719; 6 x 6
+um was taken (spice/bb_feed.spice). The straps' resistance, which signoff does not extract, costs about 0.7 dB of
+gain and 0.2 dB of NF at slow_hot by the cascade (docs/design-notes.md, Drawn core: lna_stage1).
+
+Per-stage MAG at 130, 140 and 150 GHz, slow_hot, 1.0 mA an instance (the band's bound): schematic 10.27, 8.78, 7.41
+dB; lna_stage1 extracted 9.87 dB at 140 GHz (helper's stage check).
+
+```
+# tune.fit: 10 starts, 5000 evaluations each (Nelder-Mead), seed 1; stage netlists build/extracted/lna_stage1.spice, build/extracted/lna_stage.spice
+## start values (chain)
+  balun_in  lp =   49.6 pH  ls =   69.8 pH  k = 0.847
+  xfmr12    lp =   62.1 pH  ls =   16.4 pH  k = 0.601
+  xfmr23    lp =   62.8 pH  ls =   17.7 pH  k = 0.759
+  balun_out lp =   64.2 pH  ls =   22.9 pH  k = 0.600
+  tt        cal  gain  31.25 dB  bw  23.4 GHz  peak 138.0 GHz  least 130-150  27.06 (130-145  29.94) dB  S11 -14.69 dB  NF  6.54 dB  mu(100-200) 1.045  mu(20-300) 1.042  mu(shared 0.5 pH) 0.872
+  slow_hot  cal  gain  17.03 dB  bw  24.5 GHz  peak 134.0 GHz  least 130-150  11.79 (130-145  15.00) dB  S11 -17.78 dB  NF 10.05 dB  mu(100-200) 1.054  mu(20-300) 1.042  mu(shared 0.5 pH) 1.041
+  slow_cold cal  gain  23.43 dB  bw  23.3 GHz  peak 136.0 GHz  least 130-150  18.28 (130-145  21.55) dB  S11 -18.44 dB  NF  7.63 dB  mu(100-200) 1.050  mu(20-300) 1.042  mu(shared 0.5 pH) 1.038
+  fast_cold cal  gain  41.07 dB  bw  22.4 GHz  peak 134.0 GHz  least 130-150  38.23 (130-145  40.34) dB  S11 -10.11 dB  NF  4.81 dB  mu(100-200) 1.035  mu(20-300) 1.035  mu(shared 0.5 pH) -0.258
+  fast_cold c0   gain  36.36 dB  bw  22.2 GHz  peak 142.0 GHz  least 130-150  34.13 (130-145  34.94) dB  S11  -9.89 dB  NF  5.10 dB  mu(100-200) 1.040  mu(20-300) 1.040  mu(shared 0.5 pH) 0.410
+  fast_cold c31  gain  43.58 dB  bw  22.3 GHz  peak 132.0 GHz  least 130-150  40.39 (130-145  42.81) dB  S11  -9.98 dB  NF  4.72 dB  mu(100-200) 1.032  mu(20-300) 1.032  mu(shared 0.5 pH) -0.501
+# start 0: cost 25.7529 after 3134 evaluations (Optimization terminated successfully.)
+  balun_in  lp =   41.9 pH  ls =   62.4 pH  k = 0.850
+  xfmr12    lp =   62.7 pH  ls =   15.2 pH  k = 0.603
+  xfmr23    lp =   64.7 pH  ls =   26.9 pH  k = 0.600
+  balun_out lp =   64.4 pH  ls =   37.1 pH  k = 0.602
+  tt        cal  gain  30.28 dB  bw  25.5 GHz  peak 140.0 GHz  least 130-150  26.87 (130-145  29.04) dB  S11 -16.06 dB  NF  6.62 dB  mu(100-200) 1.061  mu(20-300) 1.061  mu(shared 0.5 pH) 1.011
+  slow_hot  cal  gain  16.47 dB  bw  27.2 GHz  peak 136.0 GHz  least 130-150  12.19 (130-145  14.82) dB  S11 -16.89 dB  NF 10.10 dB  mu(100-200) 1.075  mu(20-300) 1.066  mu(shared 0.5 pH) 1.060
+  slow_cold cal  gain  22.70 dB  bw  26.0 GHz  peak 136.0 GHz  least 130-150  18.47 (130-145  21.17) dB  S11 -19.61 dB  NF  7.70 dB  mu(100-200) 1.069  mu(20-300) 1.066  mu(shared 0.5 pH) 1.050
+  fast_cold cal  gain  39.46 dB  bw  23.9 GHz  peak 144.0 GHz  least 130-150  37.65 (130-145  37.66) dB  S11 -10.98 dB  NF  4.90 dB  mu(100-200) 1.040  mu(20-300) 1.040  mu(shared 0.5 pH) 0.020
+  fast_cold c0   gain  34.56 dB  bw  23.4 GHz  peak 144.0 GHz  least 130-150  32.83 (130-145  32.83) dB  S11 -10.08 dB  NF  5.19 dB  mu(100-200) 1.044  mu(20-300) 1.044  mu(shared 0.5 pH) 0.897
+  fast_cold c31  gain  42.14 dB  bw  24.4 GHz  peak 142.0 GHz  least 130-150  39.88 (130-145  40.32) dB  S11 -10.65 dB  NF  4.81 dB  mu(100-200) 1.039  mu(20-300) 1.039  mu(shared 0.5 pH) -0.513
+# start 1: cost 41.1025 after 5000 evaluations (Maximum number of function evaluations has been exceeded.)
+  balun_in  lp =   41.6 pH  ls =   60.2 pH  k = 0.850
+  xfmr12    lp =   65.3 pH  ls =   23.2 pH  k = 0.600
+  xfmr23    lp =   93.4 pH  ls =   91.8 pH  k = 0.600
+  balun_out lp =   65.0 pH  ls =   24.4 pH  k = 0.604
+  tt        cal  gain  29.15 dB  bw  23.8 GHz  peak 138.0 GHz  least 130-150  26.73 (130-145  27.56) dB  S11 -19.04 dB  NF  6.55 dB  mu(100-200) 1.061  mu(20-300) 1.043  mu(shared 0.5 pH) 0.925
+  slow_hot  cal  gain  15.84 dB  bw  24.8 GHz  peak 136.0 GHz  least 130-150  11.52 (130-145  14.17) dB  S11 -19.05 dB  NF 10.13 dB  mu(100-200) 1.072  mu(20-300) 1.044  mu(shared 0.5 pH) 1.024
+  slow_cold cal  gain  21.94 dB  bw  23.1 GHz  peak 136.0 GHz  least 130-150  18.15 (130-145  20.55) dB  S11 -21.66 dB  NF  7.66 dB  mu(100-200) 1.067  mu(20-300) 1.044  mu(shared 0.5 pH) 1.002
+  fast_cold cal  gain  38.15 dB  bw  24.6 GHz  peak 140.0 GHz  least 130-150  34.78 (130-145  34.78) dB  S11 -10.95 dB  NF  4.84 dB  mu(100-200) 1.055  mu(20-300) 1.041  mu(shared 0.5 pH) 0.401
+  fast_cold c0   gain  33.96 dB  bw  22.3 GHz  peak 140.0 GHz  least 130-150  29.48 (130-145  29.48) dB  S11  -9.58 dB  NF  5.06 dB  mu(100-200) 1.054  mu(20-300) 1.041  mu(shared 0.5 pH) 0.720
+  fast_cold c31  gain  40.36 dB  bw  26.2 GHz  peak 138.0 GHz  least 130-150  37.75 (130-145  37.75) dB  S11 -12.11 dB  NF  4.77 dB  mu(100-200) 1.055  mu(20-300) 1.041  mu(shared 0.5 pH) 0.183
+# start 2: cost 4.6166 after 5000 evaluations (Maximum number of function evaluations has been exceeded.)
+  balun_in  lp =   44.6 pH  ls =   65.7 pH  k = 0.850
+  xfmr12    lp =   69.6 pH  ls =   24.2 pH  k = 0.601
+  xfmr23    lp =   48.0 pH  ls =   15.0 pH  k = 0.611
+  balun_out lp =   72.8 pH  ls =   47.9 pH  k = 0.600
+  tt        cal  gain  30.56 dB  bw  24.1 GHz  peak 140.0 GHz  least 130-150  28.38 (130-145  28.88) dB  S11 -16.25 dB  NF  6.43 dB  mu(100-200) 1.076  mu(20-300) 1.076  mu(shared 0.5 pH) 1.051
+  slow_hot  cal  gain  16.45 dB  bw  25.7 GHz  peak 136.0 GHz  least 130-150  13.05 (130-145  15.17) dB  S11 -18.04 dB  NF 10.14 dB  mu(100-200) 1.092  mu(20-300) 1.081  mu(shared 0.5 pH) 1.076
+  slow_cold cal  gain  22.84 dB  bw  24.2 GHz  peak 136.0 GHz  least 130-150  19.73 (130-145  21.79) dB  S11 -19.93 dB  NF  7.61 dB  mu(100-200) 1.085  mu(20-300) 1.080  mu(shared 0.5 pH) 1.072
+  fast_cold cal  gain  39.69 dB  bw  23.8 GHz  peak 146.0 GHz  least 130-150  36.64 (130-145  36.64) dB  S11 -11.61 dB  NF  4.67 dB  mu(100-200) 1.068  mu(20-300) 1.068  mu(shared 0.5 pH) -0.012
+  fast_cold c0   gain  34.82 dB  bw  24.1 GHz  peak 148.0 GHz  least 130-150  31.12 (130-145  31.12) dB  S11 -10.64 dB  NF  4.88 dB  mu(100-200) 1.069  mu(20-300) 1.069  mu(shared 0.5 pH) 0.928
+  fast_cold c31  gain  42.40 dB  bw  23.7 GHz  peak 146.0 GHz  least 130-150  39.70 (130-145  39.70) dB  S11 -12.16 dB  NF  4.62 dB  mu(100-200) 1.067  mu(20-300) 1.067  mu(shared 0.5 pH) -0.557
+# start 3: cost 290.7631 after 5000 evaluations (Maximum number of function evaluations has been exceeded.)
+  balun_in  lp =   23.0 pH  ls =   53.7 pH  k = 0.845
+  xfmr12    lp =   65.8 pH  ls =   22.8 pH  k = 0.621
+  xfmr23    lp =  103.9 pH  ls =  129.8 pH  k = 0.646
+  balun_out lp =   64.1 pH  ls =   16.9 pH  k = 0.693
+  tt        cal  gain  28.56 dB  bw  23.1 GHz  peak 138.0 GHz  least 130-150  25.81 (130-145  27.09) dB  S11 -11.32 dB  NF  7.05 dB  mu(100-200) 1.045  mu(20-300) 1.030  mu(shared 0.5 pH) 0.825
+  slow_hot  cal  gain  14.90 dB  bw  23.8 GHz  peak 136.0 GHz  least 130-150  10.26 (130-145  13.11) dB  S11  -8.90 dB  NF 10.74 dB  mu(100-200) 1.055  mu(20-300) 1.031  mu(shared 0.5 pH) 1.005
+  slow_cold cal  gain  21.21 dB  bw  22.4 GHz  peak 136.0 GHz  least 130-150  17.08 (130-145  19.72) dB  S11 -10.86 dB  NF  8.20 dB  mu(100-200) 1.051  mu(20-300) 1.030  mu(shared 0.5 pH) 0.984
+  fast_cold cal  gain  37.80 dB  bw  23.8 GHz  peak 138.0 GHz  least 130-150  34.76 (130-145  34.76) dB  S11 -12.78 dB  NF  5.30 dB  mu(100-200) 1.040  mu(20-300) 1.029  mu(shared 0.5 pH) 0.270
+  fast_cold c0   gain  33.71 dB  bw  21.9 GHz  peak 140.0 GHz  least 130-150  29.41 (130-145  29.41) dB  S11 -11.85 dB  NF  5.49 dB  mu(100-200) 1.040  mu(20-300) 1.029  mu(shared 0.5 pH) 0.608
+  fast_cold c31  gain  39.94 dB  bw  25.2 GHz  peak 138.0 GHz  least 130-150  37.69 (130-145  37.69) dB  S11 -11.14 dB  NF  5.25 dB  mu(100-200) 1.041  mu(20-300) 1.029  mu(shared 0.5 pH) 0.040
+# start 4: cost 31.6634 after 5000 evaluations (Maximum number of function evaluations has been exceeded.)
+  balun_in  lp =   49.4 pH  ls =   66.6 pH  k = 0.767
+  xfmr12    lp =   61.8 pH  ls =   15.8 pH  k = 0.600
+  xfmr23    lp =   61.3 pH  ls =   24.8 pH  k = 0.669
+  balun_out lp =   64.6 pH  ls =   32.4 pH  k = 0.600
+  tt        cal  gain  30.49 dB  bw  24.9 GHz  peak 140.0 GHz  least 130-150  27.01 (130-145  29.45) dB  S11 -14.78 dB  NF  6.77 dB  mu(100-200) 1.057  mu(20-300) 1.057  mu(shared 0.5 pH) 1.014
+  slow_hot  cal  gain  16.45 dB  bw  26.5 GHz  peak 136.0 GHz  least 130-150  12.13 (130-145  14.80) dB  S11 -13.41 dB  NF 10.30 dB  mu(100-200) 1.070  mu(20-300) 1.059  mu(shared 0.5 pH) 1.054
+  slow_cold cal  gain  22.85 dB  bw  25.1 GHz  peak 136.0 GHz  least 130-150  18.56 (130-145  21.32) dB  S11 -15.90 dB  NF  7.86 dB  mu(100-200) 1.064  mu(20-300) 1.059  mu(shared 0.5 pH) 1.048
+  fast_cold cal  gain  39.97 dB  bw  23.8 GHz  peak 144.0 GHz  least 130-150  37.99 (130-145  38.42) dB  S11 -12.53 dB  NF  5.02 dB  mu(100-200) 1.038  mu(20-300) 1.038  mu(shared 0.5 pH) -0.139
+  fast_cold c0   gain  35.22 dB  bw  23.1 GHz  peak 144.0 GHz  least 130-150  33.52 (130-145  33.52) dB  S11 -11.96 dB  NF  5.29 dB  mu(100-200) 1.043  mu(20-300) 1.043  mu(shared 0.5 pH) 0.781
+  fast_cold c31  gain  42.53 dB  bw  24.2 GHz  peak 142.0 GHz  least 130-150  40.10 (130-145  41.08) dB  S11 -11.55 dB  NF  4.94 dB  mu(100-200) 1.036  mu(20-300) 1.036  mu(shared 0.5 pH) -0.521
+# start 5: cost 43.2275 after 4159 evaluations (Optimization terminated successfully.)
+  balun_in  lp =   46.2 pH  ls =   64.2 pH  k = 0.830
+  xfmr12    lp =   74.4 pH  ls =   25.1 pH  k = 0.603
+  xfmr23    lp =   48.8 pH  ls =   20.2 pH  k = 0.600
+  balun_out lp =   60.6 pH  ls =   21.6 pH  k = 0.609
+  tt        cal  gain  30.34 dB  bw  24.2 GHz  peak 140.0 GHz  least 130-150  27.32 (130-145  28.97) dB  S11 -18.76 dB  NF  6.55 dB  mu(100-200) 1.043  mu(20-300) 1.040  mu(shared 0.5 pH) 0.864
+  slow_hot  cal  gain  16.16 dB  bw  26.4 GHz  peak 136.0 GHz  least 130-150  12.66 (130-145  14.80) dB  S11 -18.82 dB  NF 10.28 dB  mu(100-200) 1.049  mu(20-300) 1.040  mu(shared 0.5 pH) 1.037
+  slow_cold cal  gain  22.68 dB  bw  24.5 GHz  peak 136.0 GHz  least 130-150  19.10 (130-145  21.34) dB  S11 -23.56 dB  NF  7.76 dB  mu(100-200) 1.046  mu(20-300) 1.040  mu(shared 0.5 pH) 1.032
+  fast_cold cal  gain  39.85 dB  bw  22.8 GHz  peak 144.0 GHz  least 130-150  37.63 (130-145  37.63) dB  S11 -13.97 dB  NF  4.78 dB  mu(100-200) 1.040  mu(20-300) 1.040  mu(shared 0.5 pH) 0.054
+  fast_cold c0   gain  35.06 dB  bw  22.2 GHz  peak 144.0 GHz  least 130-150  32.60 (130-145  32.60) dB  S11 -12.41 dB  NF  4.99 dB  mu(100-200) 1.041  mu(20-300) 1.040  mu(shared 0.5 pH) 0.590
+  fast_cold c31  gain  42.40 dB  bw  23.4 GHz  peak 142.0 GHz  least 130-150  40.20 (130-145  40.37) dB  S11 -13.51 dB  NF  4.72 dB  mu(100-200) 1.037  mu(20-300) 1.037  mu(shared 0.5 pH) -0.267
+# start 6: cost 4.3900 after 4390 evaluations (Optimization terminated successfully.)
+  balun_in  lp =   44.9 pH  ls =   64.9 pH  k = 0.850
+## best
+  balun_in  lp =   44.9 pH  ls =   64.9 pH  k = 0.850
+  xfmr12    lp =   68.6 pH  ls =   24.5 pH  k = 0.603
+  xfmr23    lp =   48.5 pH  ls =   15.0 pH  k = 0.600
+  balun_out lp =   73.3 pH  ls =   46.9 pH  k = 0.629
+  tt        cal  gain  30.55 dB  bw  24.0 GHz  peak 140.0 GHz  least 130-150  28.32 (130-145  28.92) dB  S11 -16.82 dB  NF  6.45 dB  mu(100-200) 1.076  mu(20-300) 1.076  mu(shared 0.5 pH) 1.051
+  slow_hot  cal  gain  16.43 dB  bw  25.9 GHz  peak 136.0 GHz  least 130-150  13.08 (130-145  15.18) dB  S11 -18.81 dB  NF 10.12 dB  mu(100-200) 1.094  mu(20-300) 1.080  mu(shared 0.5 pH) 1.075
+  slow_cold cal  gain  22.84 dB  bw  24.3 GHz  peak 136.0 GHz  least 130-150  19.73 (130-145  21.79) dB  S11 -20.98 dB  NF  7.61 dB  mu(100-200) 1.086  mu(20-300) 1.080  mu(shared 0.5 pH) 1.071
+  fast_cold cal  gain  39.81 dB  bw  23.8 GHz  peak 146.0 GHz  least 130-150  36.68 (130-145  36.68) dB  S11 -11.43 dB  NF  4.71 dB  mu(100-200) 1.068  mu(20-300) 1.068  mu(shared 0.5 pH) 0.011
+  fast_cold c0   gain  34.97 dB  bw  24.0 GHz  peak 146.0 GHz  least 130-150  31.10 (130-145  31.10) dB  S11 -10.36 dB  NF  4.92 dB  mu(100-200) 1.068  mu(20-300) 1.068  mu(shared 0.5 pH) 0.892
+  fast_cold c31  gain  42.50 dB  bw  23.9 GHz  peak 144.0 GHz  least 130-150  39.78 (130-145  39.78) dB  S11 -12.22 dB  NF  4.65 dB  mu(100-200) 1.067  mu(20-300) 1.067  mu(shared 0.5 pH) -0.522
+# the best networks written into spice/ridgeband_lna.spice
+```

@@ -1,0 +1,79 @@
+# gain_with_straps: the drawn stage cores' straps against the gain row
+
+The project row (signoff/pending, gain_with_straps): the chain keeps the gain row (15 dB at 140 GHz, every corner)
+and S11 within 1 dB of its capacitance-only figure once the drawn stage cores' straps are put in with their R
+and estimated L, at slow_hot, where the gain row's margin is least. signoff extracts these cells with capacitance
+only (signoff/pending, stage_cells_resistance), so the straps come from the stage scripts' `strap` lines (R from
+the LEF's sheet and cut resistances, L at 0.85 pH/um: estimates, no mutual inductance, no field solver), put into
+the extracted netlist by layout/lib/add_straps.py. Two views of one chain follow: signoff's (capacitance only:
+what CI judges) and the strapped one (what the silicon would be, as far as the estimates go). Each figure names
+its run; folders under /work/scratch and the branches named are this machine's, 2026-12-23.
+
+Tools: `make straps` (each cell alone at slow_hot, MAG at 140 GHz, capacitance only / with straps); the chain
+with straps is a copy of the sp bench's run folder (`signoff sim signoff/ridgeband_lna.toml sp --corner slow_hot
+--samples 0`) with the straps put into its cells.spice by add_straps.py and run again whole, trim search
+included; `make tune-drawn TUNE_STRAPS=1` fits the four networks on the strapped cells at each corner.
+
+## Attempt 1: the mirrored floor plan (on main)
+
+P columns left of x = 0, N columns their mirror image (docs/design-notes.md, "Drawn core: lna_stage1").
+
+- Cells (`make straps`, build/straps): lna_stage1 9.91 / 8.33 dB, lna_stage 9.92 / 7.96 dB; NFmin 7.28 / 7.58 dB.
+- Chain: signoff's view 15.80 dB, S11 -18.70 dB; with the straps 11.28 dB, S11 -12.62 dB (/work/scratch/sp_sh,
+  /work/scratch/cs_main).
+- Why: each side's differential emitter current crosses x = 0 on the emitter strap (12 pH a 14.4 um link). With
+  the links taken out of the strapped chain, 15.24 dB and S11 -16.08 dB (/work/scratch/cv_nolink): the B, X and C
+  via stacks' resistance is the rest.
+
+## Attempt 2: a checkerboard (branch h-fp, commit dff66d3; not merged)
+
+P and N columns alternating, each N column the P one turned through 180 degrees, a TopMetal1 VSS strip between
+the tracks (second round).
+
+- Cells: lna_stage1 10.14 / 9.37 dB, lna_stage 10.16 / 9.34 dB, K 4.1, but NFmin 7.78 dB (the X node heavier)
+  and BN-XP 1.46 fF where each B track crosses the other side's rows. Not run through the chain
+  (docs/design-notes.md, "A checkerboard floor plan").
+
+## Attempt 3: facing rows (branch h-fr, commit 2bbb3b7; branch h-int, commit 41881a3; not merged)
+
+Each P Q1 faces its N partner across y = 0 on one short emitter strap, all npn13G2 turned through 90 degrees,
+each side's B, X and C in its own half-plane, fewer via levels in the B and C stacks (B track Metal3-5, C track
+Metal2-5), the tail units at the row's ends; seven drawings (h-fr's design notes); v6 committed on h-fr, v7 (the
+Q2 rings' VSS shield raised to a Metal1-4 fence) on h-int. DRC and LVS pass for both cells, and their block
+configurations end SIGNOFF PASS (v7, the layout fault caught). Areas 5908 and 6654 um2 (4941 and 5628 now).
+
+- Cells at slow_hot (`make straps`): v6 lna_stage1 9.94 / 9.69 dB, lna_stage 9.94 / 9.67 dB, NFmin 7.41 / 7.43;
+  v7 10.20 / 9.90 and 10.22 / 9.88 dB, NFmin 7.46 / 7.48. The straps cost 0.25-0.34 dB a stage (1.6-2.0 before).
+  At fast_cold each cell alone is far from unconditionally stable: K 0.02-0.08 (the schematic alone 0.98).
+- On the chain's networks (fitted on the mirrored cells) the heavier B and C nodes (B to E 13 fF, C to VSS 14 fF)
+  move the peak to 121 GHz: 10.72 dB at 140 GHz, no band about 140 GHz (v6; /work/scratch/fr_sp).
+- Refit on the strapped cells (`make tune-drawn TUNE_STRAPS=1 TUNE_EVALS=12000 TUNE_STARTS=12`, h-int; the
+  fit's own cascade: v6 16.03 dB at slow_hot, v7 15.95 dB; best costs 50.5 and 65.1):
+
+  | figure, slow_hot unless named | v6, signoff's view | v6, with straps | v7, signoff's view | v7, with straps |
+  |---|---|---|---|---|
+  | gain at 140 GHz (sp) | 15.16 dB | 15.60 dB | 15.02 dB | 15.51 dB |
+  | S11, worst 130-150 GHz | -23.95 dB | -19.74 dB | -23.18 dB | -20.23 dB |
+  | bandwidth about the peak | 23.8 GHz | 24.6 GHz | 24.1 GHz | 24.8 GHz |
+  | NF at 140 GHz (noise) | 10.38 dB | not run | 10.42 dB | not run |
+  | function (wake, transient gain) | 14.87 dB: missed | not run | 14.72 dB: missed | not run |
+  | S11 at fast_cold (sp) | -9.77 dB | not run | -9.66 dB | not run |
+
+  Runs: /work/scratch/int_sp_*, int_noise_*, int_cmstab_* (cm_stability 1.025 to 1.029), int_wake_slow_hot
+  (v6); /work/scratch/v7_sp_*, v7_noise_sh, v7_wake_sh (v7); strapped copies int_cs_sh, v7_cs_sh.
+  A fit on signoff's view instead (capacitance only, the same command without TUNE_STRAPS) reaches only 15.58
+  (v6) and 15.45 dB (v7) in its cascade, which runs 0.4-0.9 dB above the chain.
+- Result: with straps the chain now keeps the gain row (15.5-15.6 dB against 11.3) and S11 moves 3-4 dB, not 6,
+  but in signoff's view, which CI judges, slow_hot's gain falls to 15.0-15.2 dB and the transient function row
+  misses (14.87 dB with v6, 14.72 dB with v7). Not merged: main keeps attempt 1, whose signoff view meets every row.
+- What bounds it: the fit balances three margins by penalty at once, none reached: slow_hot gain (16.5 dB
+  target), NF at slow_hot (10.0 dB target; the facing cells' NFmin is 0.15-0.2 dB higher than the mirrored
+  ones'), and fast_cold's mu (1.12 target; reached 1.03), where the stages' gain (MSG 21 dB, K 0.03 each)
+  forces networks that give up slow_hot gain. In signoff's view the cells have no strap loss at all, which makes
+  fast_cold harder and slow_hot no easier.
+
+## Still open
+
+The row stays pending. What the three attempts leave: a bias that cuts the stages' gain at fast_cold (less
+PTAT slope at the cold corner) would free the networks for slow_hot; a stage 1 with the lower-noise cell would
+ease the NF margin. Neither is drawn or run.
