@@ -4,12 +4,17 @@ signoff extracts from these cells; docs/design-notes.md, "Drawn core: lna_stage1
     python3 layout/lib/add_straps.py CELLS.spice STRAPS.txt [--rfactor 1.23] > CELLS_R.spice
 
 STRAPS.txt holds the `strap` lines that layout/lna_stage1.tcl and layout/lna_stage.tcl print (make layout),
-each after a line `cell NAME`: per device column k its base, collector, emitter and Q1-Q2 joint, per column pair
-i its tail and VSS bus path, per link i (i >= 1) the emitter strap from pair i - 1's axis to pair i's; R at 27 C
-(times --rfactor, 1.23 for 85 C) and L. The extracted devices carry no
-names, so the P devices (base BP) take the columns left of the centre line (0 .. npair - 1) and the N devices
-the rest, in the order found; columns of one side differ only in their bus lengths. Column k is in pair k // 2. Series R and L go between each device terminal and its
-net; the pairs' emitter nodes are chained by the strap between neighbouring pairs (the net e stays on pair 0).
+each after a line `cell NAME`: per device column k its base, collector, emitter, Q1-Q2 joint and Q2 base legs
+(vcleg), per column pair i its tail and VSS bus path, per link i (i >= 1) the emitter strap from pair i - 1's axis
+to pair i's, per k >= 1 the VC bus from column k - 1 to k (vcbus), and per end s (0 left, 1 right) the VC bus out
+to its stack (vcend), the stack to the decoupling cap (vccap) and the cap's bottom plate to RDD (vcdamp); R at
+27 C (times --rfactor, 1.23 for 85 C) and L. The extracted devices carry no names, so the P devices (base BP)
+take the columns left of the centre line (0 .. npair - 1) and the N devices the rest, in the order found; columns
+of one side differ only in their bus lengths. Column k is in pair k // 2. Series R and L go between each device
+terminal and its net; the pairs' emitter nodes are chained by the strap between neighbouring pairs (the net e
+stays on pair 0); the VC bus nodes vcb0 .. vcb(2 npair - 1) are chained left to right, the net vc (its extracted
+capacitance) at the centre of the segment across x = 0; RCD lands on the left end, each cap on its own side's
+(told by its bottom plate's extracted name, net_n...: left of x = 0).
 """
 import argparse
 import re
@@ -39,6 +44,7 @@ def patch_cell(lines, st, rfac):
     out, extra = [], []
     n = {"p": 0, "n": 0, "p2": 0, "n2": 0}
     rt = 0
+    caps = []
     npair = max(k for (w, k) in st if w == "tail") + 1
 
     def series(tag, a, b, key):
@@ -66,8 +72,24 @@ def patch_cell(lines, st, rfac):
                 k = n[side + "2"] + (0 if side == "p" else npair)
                 n[side + "2"] += 1
                 series(f"c{k}", f"sc{k}", c, ("coll", k))
-                out.append(f"{f[0]} sc{k} {b} {e} {s} " + " ".join(f[5:]))
+                series(f"vg{k}", f"svb{k}", f"vcb{k}", ("vcleg", k))
+                out.append(f"{f[0]} sc{k} svb{k} {e} {s} " + " ".join(f[5:]))
                 continue
+        if f and f[0].startswith("X") and len(f) > 4 and f[3] == "cap_cmim" and f[1] == "vc":
+            # a decoupling cap: its side from the extracted name of its bottom plate (net_n<x>_...: left of x = 0)
+            m = re.match(r"net_(n?)\d", f[2])
+            if not m:
+                sys.exit(f"cannot tell the side of the cap on {f[2]}")
+            sd = 0 if m.group(1) else 1
+            caps.append(sd)
+            series(f"vk{sd}", f"vce{sd}", f"vct{sd}", ("vccap", sd))
+            r, _ = st[("vcdamp", sd)]
+            extra.append(f"Rs_vd{sd} {f[2]}_c {f[2]} {r * rfac:.5g}")
+            out.append(f"{f[0]} vct{sd} {f[2]}_c " + " ".join(f[3:]))
+            continue
+        if f and f[0].startswith("X") and len(f) > 4 and f[4] == "rppd" and f[1] == "VCAS" and f[2] == "vc":
+            out.append(f"{f[0]} VCAS vce0 " + " ".join(f[3:]))       # RCD, on the left stack
+            continue
         if f and f[0].startswith("X") and len(f) > 4 and f[4] == "rppd" and "w=4u" in f and f[1] == "e":
             i = rt
             rt += 1
@@ -87,6 +109,20 @@ def patch_cell(lines, st, rfac):
         a = f"ea{i - 1}" if i > 1 else "e"
         extra.append(f"Rs_l{i} {a} sl{i} {r * rfac:.5g}")
         extra.append(f"Ls_l{i} sl{i} ea{i} {l:.5g}")
+    # the VC bus: column k - 1 to k, the segment across x = 0 split at the centre, where the net vc (its extracted
+    # capacitance) stays; each end out to its stack (vce0 left, with RCD, vce1 right)
+    ncol = 2 * npair
+    for k in range(1, ncol):
+        r, l = st[("vcbus", k)]
+        if k == npair:
+            extra += [f"Rs_vb{k}a vcb{k - 1} svm{k}a {r * rfac / 2:.5g}", f"Ls_vb{k}a svm{k}a vc {l / 2:.5g}",
+                      f"Rs_vb{k}b vc svm{k}b {r * rfac / 2:.5g}", f"Ls_vb{k}b svm{k}b vcb{k} {l / 2:.5g}"]
+        else:
+            series(f"vb{k}", f"vcb{k - 1}", f"vcb{k}", ("vcbus", k))
+    series("ve0", "vcb0", "vce0", ("vcend", 0))
+    series("ve1", f"vcb{ncol - 1}", "vce1", ("vcend", 1))
+    if sorted(caps) != [0, 1] or n["p2"] != npair or n["n2"] != npair:
+        sys.exit(f"found caps on sides {caps}, {n['p2']} + {n['n2']} Q2 for {npair} pairs")
     return out + extra
 
 

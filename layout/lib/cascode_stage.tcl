@@ -524,6 +524,28 @@ for {set i 1} {$i < $npair} {incr i} {
     set len [expr {abs([axis $i] - [axis [expr {$i - 1}]])}]
     strap link $i [expr {$rE1 * $len / ($p/2 - $hw)}] $len
 }
+# VC, the cascode bases: the differential base current of the Q2 row crosses x = 0 on the VC bus, as the emitter
+# current does on the emitter strap, and the decoupling hangs from the bus's two ends. Per column k its two Metal1
+# legs (0.175 um, in parallel) down to the bus; per k >= 1 the bus (Metal1, 0.6 um) from column k - 1 to k; per
+# end s (0 left, 1 right) the bus on to the Via1 array and the Metal2 out to the stack (vcend), the stack (Via2-4
+# and TopVia1, 2 x 2 cuts a level as the generator is asked) and the TopMetal1 strap to the cap's centre
+# (vccap), the cap's bottom-plate stack down to RDD (Via2-4, 2 x 2; vcdamp). Via L not counted, as above.
+set lleg [expr {$y2 - 1.1 - [lindex $yvc 1]}]
+set wvcb [expr {[lindex $yvc 1] - [lindex $yvc 0]}]
+for {set k 0} {$k < $ncol} {incr k} {
+    strap vcleg $k [expr {$RSQ(metal1) * $lleg / 0.175 / 2}] $lleg
+}
+for {set k 1} {$k < $ncol} {incr k} {
+    strap vcbus $k [expr {$RSQ(metal1) * $p / $wvcb}] $p
+}
+set rvce [expr {$RSQ(metal1) * 1.2 / $wvcb + $RCUT / [cuts [expr {$xvce - $xlast - 1.2}] $wvcb] \
+    + $RSQ(metal2) * ($xvc - $xvce) / $wvcb}]
+set rvcc [expr {3 * $RCUT / 4 + $RTV(via5) / 4 + $RSQ(metal6) * ($xcc - $xvc) / 2.1}]
+foreach s {0 1} {
+    strap vcend $s $rvce [expr {$xvc - $xlast}]
+    strap vccap $s $rvcc [expr {$xcc - $xvc}]
+    strap vcdamp $s [expr {3 * $RCUT / 4}] 0.0
+}
 # the VSS bus: each tap to the pin, by segments (k: the tap's pair); a tap at x = 0 sits on the pin
 for {set i 0} {$i < $npair} {incr i} {
     set xa [expr {max(0.0, abs([axis $i]) - $wvss/2)}]

@@ -57,7 +57,7 @@ table with margins, the band about the peak at each corner, and the curves.
 
 | row | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|
-| gain | >= 15 dB | 15.8 dB | slow_hot | extracted | met with capacitance only; missed with the straps' estimated L (11.05 dB, pending gain_with_straps) |
+| gain | >= 15 dB | 15.8 dB | slow_hot | extracted | met with capacitance only; missed with the straps' estimated R and L (13.54 dB, pending gain_with_straps) |
 | bandwidth | >= 20 GHz | 23.2 GHz | fast_cold | extracted | met |
 | input_match | <= -8 dB | -11.55 dB | fast_cold | extracted | met |
 | stability | >= 1 | 1.072 | fast_cold | extracted | met |
@@ -85,17 +85,17 @@ table with margins, the band about the peak at each corner, and the curves.
 | flow_hold_slack | >= 0 ns | 0.1233 ns | tt | routed logic (ORFS), 5% derate | met |
 
 **Open with the straps:** signoff extracts the drawn stage cores with capacitance only. With their straps' R and
-estimated L put in by hand (layout/lib/add_straps.py; design notes, "Drawn core: lna_stage1"), the stage MAG at
-140 GHz at slow_hot falls from 9.9 to 8.0-8.3 dB and the chain's gain from 15.80 to 11.05 dB, under the gain row:
-on the mirrored floor plan each side's differential emitter current crosses the row on the emitter strap. A
-checkerboard floor plan (P and N columns alternating, branch h-fp, not merged) closes that loop within each pair
-but couples each side's base to the other side's cascode node and collector (K 1.18-1.50); with a VSS shield
-between the tracks it keeps K at 4.1 and the straps cost 0.77 dB, but NFmin rises 0.5 dB (design notes). Facing
-rows (each P device facing its N partner across one short emitter strap; branches h-fr and h-int, not merged)
-cut the straps' cost to 0.25-0.34 dB a stage, and refitted on the strapped cells the chain with straps keeps the
-gain row at slow_hot (15.5-15.6 dB), but signoff's capacitance-only view then misses the function row there
-(14.7-14.9 dB). The floor plan is still open: three attempts in docs/attempts/gain_with_straps.md (signoff/pending,
-gain_with_straps).
+estimated L put in by hand (layout/lib/add_straps.py; design notes, "Drawn core: lna_stage1" and "The VC bus was
+left out of the strap model"), the stage MAG at 140 GHz at slow_hot falls from 9.9 to 9.5-9.6 dB and K from 3.4 to
+1.6-2.0; the chain's gain at slow_hot falls from 15.80 to 13.54 dB, under the gain row, and mu falls under 1 in the
+band at tt (0.93 at 134 GHz) and fast_cold (0.67 at 146 GHz). On the mirrored floor plan each side's differential
+emitter current crosses the row on the emitter strap, and each side's differential cascode-base current on the VC
+bus, whose inductance sits in the common-base stages' bases. Three floor plans, all run without the VC bus in the
+model, are in docs/attempts/gain_with_straps.md: a checkerboard (K 1.2-1.5, or NFmin +0.5 dB with a shield) and
+facing rows (the straps 0.25-0.34 dB a stage; refitted on the strapped cells the chain with straps kept the gain
+row, 15.5-15.6 dB, but signoff's capacitance-only view then missed the function row, 14.7-14.9 dB). The floor plan
+is open (signoff/pending, gain_with_straps and strap_model_vc); the L are estimates (0.85 pH/um, no mutual
+inductance), so neither the loss nor the instability is sized by these runs, only shown.
 
 The drawn blocks, each judged alone in its own configuration in the same CI run (SIGNOFF PASS each): DRC 0 in the
 kit's KLayout deck, LVS match, capacitance extracted.

@@ -496,6 +496,27 @@ in build/h-lay (`signoff sim ... --out build/h-lay/...`, `signoff run` of the bl
   higher) and fast_cold's mu (each cell's K 0.02-0.08 there) at once, and without the straps' loss fast_cold is
   harder still. Not taken; the figures, runs and what is left to try are in docs/attempts/gain_with_straps.md.
 
+- **The VC bus was left out of the strap model, and it takes the chain's mu under 1** (signoff/pending,
+  strap_model_vc). add_straps.py kept VC, the cascode bases' net, as one node; the Q2 row's differential base
+  current (at 140 GHz about half the collector current, beta(f) near fT / f) crosses x = 0 on the VC bus as the
+  emitter current does on the emitter strap. Now the stage scripts print `strap vcleg` (each Q2's two Metal1
+  legs, 1.04 Ohm, 2.3 pH), `strap vcbus` (the 0.6 um Metal1 bus, 1.62 Ohm and 6.1 pH a pitch), `vcend` (on to the
+  Via1 array, two cuts, and the Metal2 out, 11.0 Ohm), `vccap` (the 2 x 2 stack and TopMetal1 to the cap, 16.1
+  Ohm) and `vcdamp` (the cap's bottom-plate stack to RDD, 15 Ohm), and add_straps.py puts them in; the net vc keeps
+  its extracted capacitance at the bus's centre. `make straps` (build/straps, 2026-12-23): lna_stage1 9.91 / 9.59
+  dB, K 3.40 / 2.03, NFmin 7.28 / 7.82 dB; lna_stage 9.92 / 9.47 dB, K 3.38 / 1.56, NFmin 7.29 / 8.26 dB (8.33 and
+  7.96 dB without the VC bus): the bases' inductance regenerates, MAG rises at 130 GHz above the capacitance-only
+  figure, K falls. The chain with straps (hand runs of the sp bench's folders, /work/scratch/cs_sh, cs_tt, cs_fc):
+  slow_hot 13.54 dB, S11 -13.40 dB, peak 130 GHz, mu 1.073; tt 28.81 dB, mu 0.928 at 134 GHz (code 31); fast_cold
+  38.23 dB, mu 0.671 at 146 GHz (code 31; 0.741 at the calibrated codes), against 1.072 with capacitance only.
+  Variants at fast_cold (/work/scratch/cs_fc_*): the VC straps' L out, R kept, 1.071; the bus's and legs' L at a
+  quarter 1.063; their R out, L kept, 0.769; the ends and stacks ideal, bus and legs kept, 0.797. So it is the
+  inductance between each Q2 base and the bus's centre. A local cap from each column's bus node to VSS (50, 150 and
+  400 fF, each with 3 pH and 2 Ohm, /work/scratch/vd_*) made it worse: 0.14 to 0.34. Not fixed: the L are
+  estimates at 0.85 pH/um with no mutual inductance (the emitter strap, 4.4 um below, carries the loop's return),
+  so the size of the effect is not known; what it shows is that the Q2 base return, not only the emitter's, must
+  be short in the floor plan, and that the drawn cores' stability is not shown while only capacitance is extracted.
+
 - **The schematic was a label grid with its run history in it** (devices scattered, a net label on every pin;
   RDD's sizing runs in the text beside it). Fix (2026-12-23): cells/lna_stage1.sch drawn as a circuit. The P half
   on the left, the N half its mirror about the centre line: the common-base Q2 row over the common-emitter Q1 row,

@@ -7,7 +7,9 @@ only (signoff/pending, stage_cells_resistance), so the straps come from the stag
 the LEF's sheet and cut resistances, L at 0.85 pH/um: estimates, no mutual inductance, no field solver), put into
 the extracted netlist by layout/lib/add_straps.py. Two views of one chain follow: signoff's (capacitance only:
 what CI judges) and the strapped one (what the silicon would be, as far as the estimates go). Each figure names
-its run; folders under /work/scratch and the branches named are this machine's, 2026-12-23.
+its run, all of 2026-12-23. The branches named (h-fp, h-fr, h-int) and the folders of the three attempts
+were on the machine of an earlier session, shut down before that work landed; they are not on this one, and
+their figures stand as they were recorded then.
 
 Tools: `make straps` (each cell alone at slow_hot, MAG at 140 GHz, capacitance only / with straps); the chain
 with straps is a copy of the sp bench's run folder (`signoff sim signoff/ridgeband_lna.toml sp --corner slow_hot
@@ -72,8 +74,20 @@ configurations end SIGNOFF PASS (v7, the layout fault caught). Areas 5908 and 66
   forces networks that give up slow_hot gain. In signoff's view the cells have no strap loss at all, which makes
   fast_cold harder and slow_hot no easier.
 
+## After the three attempts: the VC bus put into the straps
+
+The stand-in had kept VC, the cascode bases' net, as one node (signoff/pending, strap_model_vc). With the VC
+bus's legs, bus and ends in (docs/design-notes.md, "The VC bus was left out of the strap model"), on the mirrored
+plan: cells 9.91 / 9.59 dB (lna_stage1) and 9.92 / 9.47 dB (lna_stage) with K 2.03 and 1.56 (`make straps`); the
+chain with straps at slow_hot 13.54 dB, S11 -13.40 dB, its peak at 130 GHz (/work/scratch/cs_sh), and mu under 1
+in the band at tt (0.928) and fast_cold (0.671, /work/scratch/cs_fc). The figures of the three attempts above
+were made without the VC bus; the facing rows' runs were not repeated with it (their branches are not on this
+machine any more), and in that floor plan each side's Q2 row lies in its own half-plane, so its base return
+crosses from one half to the other as well.
+
 ## Still open
 
-The row stays pending. What the three attempts leave: a bias that cuts the stages' gain at fast_cold (less
-PTAT slope at the cold corner) would free the networks for slow_hot; a stage 1 with the lower-noise cell would
-ease the NF margin. Neither is drawn or run.
+The row stays pending. What the three attempts leave: a floor plan whose Q2 base return is as short as the
+emitter's (each P Q2 next to its N partner; a local cap from each column's VC to VSS, 50 to 400 fF, made it worse
+in the model); a bias that cuts the stages' gain at fast_cold (less PTAT slope at the cold corner) would free the
+networks for slow_hot; a stage 1 with the lower-noise cell would ease the NF margin. None of these is drawn or run.
