@@ -90,3 +90,49 @@ def test_missing_vc_lines_fail(tmp_path):
     r = subprocess.run([sys.executable, str(ROOT / "layout/lib/add_straps.py"),
                         str(CASES / "stage_extracted_2pair.spice"), str(tmp)], capture_output=True, text=True)
     assert r.returncode != 0
+
+
+def _module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("add_straps", ROOT / "layout/lib/add_straps.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_partial_inductance_known_answers():
+    m = _module()
+    # Grover: two parallel filaments of length l at distance d: mu0/2pi [l asinh(l/d) - sqrt(l^2 + d^2) + d]
+    l, d = 10.0, 2.0
+    grover = 2e-13 * (l * np.arcsinh(l / d) - np.hypot(l, d) + d)
+    assert m.mutual((0, l, 0, 0, 0.1, 0.1), (0, l, d, 0, 0.1, 0.1)) == pytest.approx(grover, rel=1e-9)
+    # the sign follows the directions
+    assert m.mutual((0, l, 0, 0, 0.1, 0.1), (l, 0, d, 0, 0.1, 0.1)) == pytest.approx(-grover, rel=1e-9)
+    # a bar's self term, l >> w + t: mu0 l/2pi [ln(2l/(w + t)) + 0.5], within 1%
+    w, t, l = 0.6, 0.4, 200.0
+    assert m.mutual((0, l, 0, 0, w, t), (0, l, 0, 0, w, t)) == pytest.approx(
+        2e-13 * l * (np.log(2 * l / (w + t)) + 0.5), rel=1e-2)
+    # a bar cut in two: the halves' selfs and twice their mutual add up to the whole bar's self
+    g = (0, l, 0, 0, w, t)
+    a, b = (0, l / 2, 0, 0, w, t), (l / 2, l, 0, 0, w, t)
+    whole = m.mutual(g, g)
+    assert m.mutual(a, a) + m.mutual(b, b) + 2 * m.mutual(a, b) == pytest.approx(whole, rel=1e-9)
+
+
+def test_mutual_netlist(tmp_path):
+    text = (CASES / "stage_straps_2pair.txt").read_text()
+    geo = ["geom emit 0 -10.0 -7.2 0 4.9 1.5 5.0", "geom emit 1 -4.4 -7.2 0 4.9 1.5 5.0",
+           "geom emit 2 4.4 7.2 0 4.9 1.5 5.0", "geom emit 3 10.0 7.2 0 4.9 1.5 5.0",
+           "geom link 1 -7.2 7.2 0 4.9 1.5 5.0"] + [
+           f"geom vcbus {k} {(k - 2.5) * 7.2:.2f} {(k - 1.5) * 7.2:.2f} 4.4 1.29 0.6 0.42" for k in range(1, 4)]
+    st = tmp_path / "st.txt"
+    st.write_text(text + "\n".join(geo) + "\n")
+    out = subprocess.run([sys.executable, str(ROOT / "layout/lib/add_straps.py"),
+                          str(CASES / "stage_extracted_2pair.spice"), str(st), "--mutual", "--rfactor", "1"],
+                         capture_output=True, text=True, check=True).stdout.splitlines()
+    ks = [ln.split() for ln in out if ln.startswith("K_")]
+    assert ks and all(abs(float(k[3])) < 1 for k in ks)
+    # the link (-7.2 to 7.2, +x) and the centre VC half-segments (+x) couple positively, 4.4 um apart
+    assert any(k[1] == "Ls_l1" and k[2].startswith("Ls_vb2") and float(k[3]) > 0 for k in ks)
+    # the same DC resistances as without --mutual
+    assert resistance(out, "vce0", "vce1") == pytest.approx(resistance(strapped(), "vce0", "vce1"), rel=1e-6)

@@ -21,37 +21,86 @@ import re
 import sys
 from collections import defaultdict
 
+import numpy as np
+
 
 def read_straps(path):
-    straps, cell = defaultdict(dict), None
+    """({cell: {(what, k): (R, L)}}, {cell: {(what, k): (x_from, x_to, y, z, w, t)}}) from the stage scripts' lines."""
+    straps, geoms, cell = defaultdict(dict), defaultdict(dict), None
     for line in open(path):
         f = line.split()
-        if not f:
+        if not f or f[0] not in ("cell", "strap", "geom"):
             continue
         if f[0] == "cell":
             cell = f[1]
-        elif f[0] == "strap":
-            if cell is None:
-                sys.exit(f"{path}: a strap line before any 'cell' line")
+            continue
+        if cell is None:
+            sys.exit(f"{path}: a {f[0]} line before any 'cell' line")
+        if f[0] == "strap":
             straps[cell][(f[1], int(f[2]))] = (float(f[3]), float(f[4]))
+        else:
+            geoms[cell][(f[1], int(f[2]))] = tuple(float(v) for v in f[3:9])
     if not straps:
         sys.exit(f"{path}: no strap lines")
-    return straps
+    return straps, geoms
 
 
-def patch_cell(lines, st, rfac):
-    """lines: the body of one extracted .subckt; returns the new body."""
+# Partial inductance of straight x-directed bars (Ruehli's partial elements; Grover's filament formula): two
+# parallel filaments from a1 to a2 and b1 to b2 at distance d carry M = mu0/4pi [F(b2 - a1) - F(b1 - a1)
+# - F(b2 - a2) + F(b1 - a2)], F(z) = z asinh(z/d) - sqrt(z^2 + d^2); a bar's self term is the same with d its
+# cross-section's geometric mean distance, 0.2235 (w + t), which gives ln(2l/(w + t)) + 0.5 for l >> w + t.
+# Lengths in um: mu0/4pi = 1e-13 H/um.
+def _f(z, d):
+    return z * np.arcsinh(z / d) - np.sqrt(z * z + d * d)
+
+
+def mutual(g1, g2):
+    """M between two bars (x_from, x_to, y, z, w, t), signed by their directions (H)."""
+    a1, a2 = sorted(g1[:2])
+    b1, b2 = sorted(g2[:2])
+    gmd = 0.2235 * ((g1[4] + g1[5]) + (g2[4] + g2[5])) / 2
+    d = max(np.hypot(g1[2] - g2[2], g1[3] - g2[3]), gmd)
+    m = 1e-13 * (_f(b2 - a1, d) - _f(b1 - a1, d) - _f(b2 - a2, d) + _f(b1 - a2, d))
+    return m * np.sign(g1[1] - g1[0]) * np.sign(g2[1] - g2[0])
+
+
+def coupled(inductors):
+    """The K lines coupling every pair of inductors [(name, bar)], and their partial inductance matrix (H)."""
+    n = len(inductors)
+    lm = np.array([[mutual(inductors[i][1], inductors[j][1]) for j in range(n)] for i in range(n)])
+    if np.min(np.linalg.eigvalsh(lm)) <= 0:
+        sys.exit("the partial inductance matrix is not positive definite")
+    lines = []
+    for i in range(n):
+        for j in range(i + 1, n):
+            k = lm[i, j] / np.sqrt(lm[i, i] * lm[j, j])
+            if abs(k) >= 1e-3:
+                lines.append(f"K_{inductors[i][0]}_{inductors[j][0]} {inductors[i][0]} {inductors[j][0]} {k:.5f}")
+    return lines, lm
+
+
+def patch_cell(lines, st, rfac, geo=None):
+    """lines: the body of one extracted .subckt; returns the new body. With geo (the cell's geom lines) the
+    straps that have a bar take their partial self L from it and are coupled to each other."""
     out, extra = [], []
+    bars = []                                   # (inductor name, its bar) where geo gives one
     n = {"p": 0, "n": 0, "p2": 0, "n2": 0}
     rt = 0
     caps = []
     npair = max(k for (w, k) in st if w == "tail") + 1
 
+    def inductor(name, a, b, l, bar):
+        if geo is not None and bar is not None:
+            bars.append((name, bar))
+            extra.append(f"{name} {a} {b} @{name}@")     # its partial self L, set once all bars are known
+        else:
+            extra.append(f"{name} {a} {b} {l:.5g}")
+
     def series(tag, a, b, key):
         r, l = st[key]
         mid = f"{a}_{tag}m"
         extra.append(f"Rs_{tag} {a} {mid} {r * rfac:.5g}")
-        extra.append(f"Ls_{tag} {mid} {b} {l:.5g}")
+        inductor(f"Ls_{tag}", mid, b, l, (geo or {}).get(key))
 
     for line in lines:
         f = line.split()
@@ -108,21 +157,32 @@ def patch_cell(lines, st, rfac):
         r, l = st[("link", i)]
         a = f"ea{i - 1}" if i > 1 else "e"
         extra.append(f"Rs_l{i} {a} sl{i} {r * rfac:.5g}")
-        extra.append(f"Ls_l{i} sl{i} ea{i} {l:.5g}")
+        inductor(f"Ls_l{i}", f"sl{i}", f"ea{i}", l, (geo or {}).get(("link", i)))
     # the VC bus: column k - 1 to k, the segment across x = 0 split at the centre, where the net vc (its extracted
     # capacitance) stays; each end out to its stack (vce0 left, with RCD, vce1 right)
     ncol = 2 * npair
     for k in range(1, ncol):
         r, l = st[("vcbus", k)]
         if k == npair:
-            extra += [f"Rs_vb{k}a vcb{k - 1} svm{k}a {r * rfac / 2:.5g}", f"Ls_vb{k}a svm{k}a vc {l / 2:.5g}",
-                      f"Rs_vb{k}b vc svm{k}b {r * rfac / 2:.5g}", f"Ls_vb{k}b svm{k}b vcb{k} {l / 2:.5g}"]
+            g = (geo or {}).get(("vcbus", k))
+            xm = None if g is None else (g[0] + g[1]) / 2
+            extra.append(f"Rs_vb{k}a vcb{k - 1} svm{k}a {r * rfac / 2:.5g}")
+            inductor(f"Ls_vb{k}a", f"svm{k}a", "vc", l / 2, None if g is None else (g[0], xm) + g[2:])
+            extra.append(f"Rs_vb{k}b vc svm{k}b {r * rfac / 2:.5g}")
+            inductor(f"Ls_vb{k}b", f"svm{k}b", f"vcb{k}", l / 2, None if g is None else (xm, g[1]) + g[2:])
         else:
             series(f"vb{k}", f"vcb{k - 1}", f"vcb{k}", ("vcbus", k))
     series("ve0", "vcb0", "vce0", ("vcend", 0))
     series("ve1", f"vcb{ncol - 1}", "vce1", ("vcend", 1))
     if sorted(caps) != [0, 1] or n["p2"] != npair or n["n2"] != npair:
         sys.exit(f"found caps on sides {caps}, {n['p2']} + {n['n2']} Q2 for {npair} pairs")
+    if geo is not None:
+        missing = sorted(set(geo) - set(k for k in st))
+        if missing or not bars:
+            sys.exit(f"geom lines with no strap line, or none used: {missing}")
+        klines, lm = coupled(bars)
+        self_l = {f"@{name}@": f"{lm[i, i]:.5g}" for i, (name, _) in enumerate(bars)}
+        extra = [" ".join(self_l.get(t, t) for t in ln.split()) for ln in extra] + klines
     return out + extra
 
 
@@ -131,8 +191,12 @@ def main(argv=None):
     ap.add_argument("cells")
     ap.add_argument("straps")
     ap.add_argument("--rfactor", type=float, default=1.23)
+    ap.add_argument("--mutual", action="store_true",
+                    help="partial self and mutual L for the straps that have geom lines (emitter strap, VC bus)")
     a = ap.parse_args(argv)
-    straps = read_straps(a.straps)
+    straps, geoms = read_straps(a.straps)
+    if a.mutual and not geoms:
+        sys.exit(f"{a.straps}: --mutual, but no geom lines")
     text = open(a.cells).read().splitlines(True)
     out, body, cell, done = [], [], None, set()
     for line in text:
@@ -142,7 +206,7 @@ def main(argv=None):
             out.append(line.rstrip("\n"))
             continue
         if cell and re.match(r"\.ends", line, re.I):
-            out += patch_cell(body, straps[cell], a.rfactor)
+            out += patch_cell(body, straps[cell], a.rfactor, geoms[cell] if a.mutual else None)
             out.append(line.rstrip("\n"))
             done.add(cell)
             cell, body = None, []

@@ -546,6 +546,33 @@ foreach s {0 1} {
     strap vccap $s $rvcc [expr {$xcc - $xvc}]
     strap vcdamp $s [expr {3 * $RCUT / 4}] 0.0
 }
+# The x-directed straps that carry the differential emitter and cascode-base currents across x = 0, as bars for
+# layout/lib/add_straps.py --mutual (partial self and mutual inductance instead of the flat 0.85 pH/um):
+# `geom what k x_from x_to y z w t` (um; x_from at the end that add_straps.py's inductor starts from, z the
+# bar's centre height over the substrate and t its thickness from the kit's stack, sg13g2_typ.itf: Metal1 centre
+# 1.29 and 0.42 thick, Metal2-5 2.42 to 7.47 as one bar, Metal2 centre 2.67, TopMetal1 centre 9.81 and 2.0)
+proc geom {what k x1 x2 y z w t} {
+    puts [format "geom %s %d %.3f %.3f %.3f %.3f %.3f %.3f" $what $k $x1 $x2 $y $z $w $t]
+}
+set yem [expr {([lindex $ye 0] + [lindex $ye 1]) / 2.0}]
+set wem [expr {[lindex $ye 1] - [lindex $ye 0]}]
+set yvm [expr {([lindex $yvc 0] + [lindex $yvc 1]) / 2.0}]
+for {set k 0} {$k < $ncol} {incr k} {
+    set x [colx $k]
+    set xa [axis [expr {$k / 2}]]
+    set sg [expr {$xa > $x ? 1 : -1}]
+    geom emit $k [expr {$x + $sg*$hw}] $xa $yem 4.945 $wem 5.05
+}
+for {set i 1} {$i < $npair} {incr i} {
+    geom link $i [axis [expr {$i - 1}]] [axis $i] $yem 4.945 $wem 5.05
+}
+for {set k 1} {$k < $ncol} {incr k} {
+    geom vcbus $k [colx [expr {$k - 1}]] [colx $k] $yvm 1.29 $wvcb 0.42
+}
+foreach s {0 1} sg {-1 1} {
+    geom vcend $s [expr {$sg*$xlast}] [expr {$sg*$xvc}] $yvm 2.67 $wvcb 0.49
+    geom vccap $s [expr {$sg*$xvc}] [expr {$sg*$xcc}] $yvm 9.81 2.1 2.0
+}
 # the VSS bus: each tap to the pin, by segments (k: the tap's pair); a tap at x = 0 sits on the pin
 for {set i 0} {$i < $npair} {incr i} {
     set xa [expr {max(0.0, abs([axis $i]) - $wvss/2)}]
