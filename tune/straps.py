@@ -30,7 +30,7 @@ def strap_lines(cell):
     log = ROOT / "build/log" / f"layout_{cell}.log"
     if not log.exists():
         raise FileNotFoundError(f"{log}: run `make layout` first")
-    lines = [ln for ln in log.read_text().splitlines() if ln.startswith(("strap ", "geom "))]
+    lines = [ln for ln in log.read_text().splitlines() if ln.startswith(("strap ", "geom ", "column "))]
     if not lines:
         raise RuntimeError(f"{log}: no strap lines")
     return [f"cell {cell}"] + lines

@@ -8,9 +8,9 @@ each after a line `cell NAME`: per device column k its base, collector, emitter,
 (vcleg), per column pair i its tail and VSS bus path, per link i (i >= 1) the emitter strap from pair i - 1's axis
 to pair i's, per k >= 1 the VC bus from column k - 1 to k (vcbus), and per end s (0 left, 1 right) the VC bus out
 to its stack (vcend), the stack to the decoupling cap (vccap) and the cap's bottom plate to RDD (vcdamp); R at
-27 C (times --rfactor, 1.23 for 85 C) and L. The extracted devices carry no names, so the P devices (base BP)
-take the columns left of the centre line (0 .. npair - 1) and the N devices the rest, in the order found; columns
-of one side differ only in their bus lengths. Column k is in pair k // 2. Series R and L go between each device
+27 C (times --rfactor, 1.23 for 85 C) and L; and `column k p|n`, each column's side, left to right. The
+extracted devices carry no names, so the P devices (base BP) take the P columns and the N devices the N columns,
+in the order found; columns of one side differ only in their bus lengths. Column k is in pair k // 2. Series R and L go between each device
 terminal and its net; the pairs' emitter nodes are chained by the strap between neighbouring pairs (the net e
 stays on pair 0); the VC bus nodes vcb0 .. vcb(2 npair - 1) are chained left to right, the net vc (its extracted
 capacitance) at the centre of the segment across x = 0; RCD lands on the left end, each cap on its own side's
@@ -29,7 +29,7 @@ def read_straps(path):
     straps, geoms, cell = defaultdict(dict), defaultdict(dict), None
     for line in open(path):
         f = line.split()
-        if not f or f[0] not in ("cell", "strap", "geom"):
+        if not f or f[0] not in ("cell", "strap", "geom", "column"):
             continue
         if f[0] == "cell":
             cell = f[1]
@@ -38,6 +38,8 @@ def read_straps(path):
             sys.exit(f"{path}: a {f[0]} line before any 'cell' line")
         if f[0] == "strap":
             straps[cell][(f[1], int(f[2]))] = (float(f[3]), float(f[4]))
+        elif f[0] == "column":
+            straps[cell][("column", int(f[1]))] = f[2]
         else:
             geoms[cell][(f[1], int(f[2]))] = tuple(float(v) for v in f[3:9])
     if not straps:
@@ -85,9 +87,12 @@ def patch_cell(lines, st, rfac, geo=None):
     out, extra = [], []
     bars = []                                   # (inductor name, its bar) where geo gives one
     n = {"p": 0, "n": 0, "p2": 0, "n2": 0}
+    cols = {s: sorted(k for (w, k), v in st.items() if w == "column" and v == s) for s in ("p", "n")}
     rt = 0
     caps = []
     npair = max(k for (w, k) in st if w == "tail") + 1
+    if len(cols["p"]) != npair or len(cols["n"]) != npair:
+        sys.exit(f"the column lines give {len(cols['p'])} P and {len(cols['n'])} N columns for {npair} pairs")
 
     def inductor(name, a, b, l, bar):
         if geo is not None and bar is not None:
@@ -108,7 +113,9 @@ def patch_cell(lines, st, rfac, geo=None):
             c, b, e, s = f[1:5]
             if b.upper() in ("BP", "BN"):          # Q1
                 side = "p" if b.upper() == "BP" else "n"
-                k = n[side] + (0 if side == "p" else npair)
+                if n[side] >= npair:
+                    sys.exit(f"more {side.upper()} Q1 than the {npair} {side.upper()} columns")
+                k = cols[side][n[side]]
                 n[side] += 1
                 i = k // 2
                 series(f"b{k}", f"sb{k}", b, ("base", k))
@@ -118,7 +125,9 @@ def patch_cell(lines, st, rfac, geo=None):
                 continue
             if b.lower() == "vc":                  # Q2
                 side = "p" if c.upper() == "CP" else "n"
-                k = n[side + "2"] + (0 if side == "p" else npair)
+                if n[side + "2"] >= npair:
+                    sys.exit(f"more {side.upper()} Q2 than the {npair} {side.upper()} columns")
+                k = cols[side][n[side + "2"]]
                 n[side + "2"] += 1
                 series(f"c{k}", f"sc{k}", c, ("coll", k))
                 series(f"vg{k}", f"svb{k}", f"vcb{k}", ("vcleg", k))

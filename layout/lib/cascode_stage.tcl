@@ -472,6 +472,9 @@ foreach r $TABLE {
     puts [format "| %s | %s | %.3f | %.3f | %s | %s | %s | %s | %s | %s | %s |" $net $path $i $id $lay $w $need $sq $n $nn $res]
 }
 
+# ---- each column's side, left to right, for layout/lib/add_straps.py (`column k p|n`) ----------------------
+for {set k 0} {$k < $ncol} {incr k} { puts "column $k [cside $k]" }
+
 # ---- the straps as series elements for a hand run (layout/lib/add_straps.py): one line per device terminal or
 # shared segment, R at 27 C from the rows above, L at 0.85 pH/um of its length ----------------------------
 set LPU 0.85e-12

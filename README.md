@@ -90,12 +90,15 @@ left out of the strap model"), the stage MAG at 140 GHz at slow_hot falls from 9
 1.6-2.0; the chain's gain at slow_hot falls from 15.80 to 13.54 dB, under the gain row, and mu falls under 1 in the
 band at tt (0.93 at 134 GHz) and fast_cold (0.67 at 146 GHz). On the mirrored floor plan each side's differential
 emitter current crosses the row on the emitter strap, and each side's differential cascode-base current on the VC
-bus, whose inductance sits in the common-base stages' bases. Three floor plans, all run without the VC bus in the
-model, are in docs/attempts/gain_with_straps.md: a checkerboard (K 1.2-1.5, or NFmin +0.5 dB with a shield) and
-facing rows (the straps 0.25-0.34 dB a stage; refitted on the strapped cells the chain with straps kept the gain
-row, 15.5-15.6 dB, but signoff's capacitance-only view then missed the function row, 14.7-14.9 dB). The floor plan
-is open (signoff/pending, gain_with_straps and strap_model_vc); the L are estimates (0.85 pH/um, no mutual
-inductance), so neither the loss nor the instability is sized by these runs, only shown.
+bus, whose inductance sits in the common-base stages' bases; with the two bars' mutual inductance put in
+(add_straps.py --mutual) the chain oscillates at fast_cold. Four floor plans are in
+docs/attempts/gain_with_straps.md: a checkerboard (K 1.2-1.5, or NFmin +0.5 dB with a shield) and facing rows
+(the straps 0.25-0.34 dB a stage; refitted on the strapped cells the chain with straps kept the gain row, 15.5-15.6
+dB, but signoff's capacitance-only view then missed the function row, 14.7-14.9 dB), both run without the VC bus
+in the model; and interleaved P and N columns (stable with straps at every corner, the straps 0.3 dB of chain
+gain, but about 22 fF a B or C node against 13.9, so that the refitted chain reaches only 13.67 dB at slow_hot).
+The floor plan is open (signoff/pending, gain_with_straps and strap_model_vc); the L are estimates (no field
+solver), so neither the loss nor the instability is sized by these runs, only shown.
 
 The drawn blocks, each judged alone in its own configuration in the same CI run (SIGNOFF PASS each): DRC 0 in the
 kit's KLayout deck, LVS match, capacitance extracted.

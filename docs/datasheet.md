@@ -117,7 +117,7 @@ replicas of stages 2 and 3, the comparators, vcas_bias) or its lumped model (win
 names such a run "on the schematic", since not every block is drawn. Capacitance only: the straps' resistance and
 inductance are in no run that signoff makes; with their estimate put in by hand, the gain at 140 GHz at slow_hot
 falls from 15.80 to 13.54 dB, under the gain row, and mu falls under 1 in the band at tt and fast_cold (0.93 and
-0.67), from the inductance of the VC bus in the cascode bases (design notes, "Drawn core: lna_stage1" and "The VC
+0.67; an oscillation at fast_cold with the straps' mutual inductance), from the inductance of the VC bus in the cascode bases (design notes, "Drawn core: lna_stage1" and "The VC
 bus was left out of the strap model"; signoff/pending, gain_with_straps and strap_model_vc). These L are
 estimates: the drawn cores' gain and stability with their wiring are not shown. The noise figure is from .noise (ngspice has no periodic noise analysis; the circuit is not
 clocked while it amplifies). The model rows are the Verilog-A model (model/ridgeband_lna.va) fitted at each corner

@@ -516,6 +516,20 @@ in build/h-lay (`signoff sim ... --out build/h-lay/...`, `signoff run` of the bl
   estimates at 0.85 pH/um with no mutual inductance (the emitter strap, 4.4 um below, carries the loop's return),
   so the size of the effect is not known; what it shows is that the Q2 base return, not only the emitter's, must
   be short in the floor plan, and that the drawn cores' stability is not shown while only capacitance is extracted.
+- **With mutual inductance the mirrored plan is worse, not better** (add_straps.py --mutual, `make straps`'
+  third row). The emitter strap and the VC bus carry the two differential currents across x = 0 in opposite
+  directions, 4.4 um apart; with their bars' partial self and mutual inductance (the stage scripts' `geom`
+  lines, the kit's metal stack) each cell alone at slow_hot has K 0.93 (lna_stage1) and 0.76 (lna_stage), and the
+  chain with straps oscillates at fast_cold (mu -0.54, S11 +8.2 dB; tt mu 0.37; /work/scratch/csm_*, 2026-12-23).
+  Known-answer tests: tests/test_add_straps.py (Grover's filament formula, a bar's self term, a bar cut in two).
+- **An interleaved floor plan cures it and costs node capacitance** (attempt 4 in
+  docs/attempts/gain_with_straps.md; branch il, not merged). P and N columns alternating close both differential
+  currents within each pair: with straps K stays near 4 and the chain is stable at every corner, the straps cost
+  0.3 dB of chain gain; but each side's B and C tracks then run the whole row and each N stub passes under the P
+  track, about 22 fF a node in the differential mode against 13.9, and the refit reaches 13.67 dB at slow_hot in
+  signoff's view with four windings' parameters at their bounds. On the way: joining each side's Q1-Q2 joints
+  with an X bus put XP and XN side by side over the whole row, 2.6 fF that raised NFmin by 0.4 dB; each leg's
+  joint is now its own node on the branch, its schematics to match.
 
 - **The schematic was a label grid with its run history in it** (devices scattered, a net label on every pin;
   RDD's sizing runs in the text beside it). Fix (2026-12-23): cells/lna_stage1.sch drawn as a circuit. The P half

@@ -77,7 +77,7 @@ peak 23.2 GHz at the least, mu_min 1.072, mu_cm 1.027, NF 10.18 dB; docs/datashe
 
 | finding | answered by | result |
 |---|---|---|
-| R20 stage 1's wiring R and L not extracted | both cores redrawn (layout/lib/cascode_stage.tcl), per-net tables and strap hand runs in the design notes; pending row stage_cells_resistance (tool:) | straps 0.56-0.64% of the degeneration (DC); chain hand run on the final drawing with the straps' R and estimated L (slow_hot, /work/exp/straps): stage currents -0.41 to -0.43%, but gain at 140 GHz 15.80 -> 11.05 dB with the emitter links as drawn (13.74 dB with the first cut's 5.35 um links), S11 -18.70 -> -12.79 dB; stage MAG 9.9 -> 8.0-8.3 dB (/work/exp/le). Open: the gain row missed by estimate (pending gain_with_straps); the floor plan must close the differential emitter loop within each device pair. Facing rows (docs/attempts/gain_with_straps.md, attempt 3, branches h-fr and h-int): straps 0.25-0.34 dB a stage (make straps), the chain with straps 15.51-15.60 dB after a refit on the strapped cells, but signoff's view misses function at slow_hot (14.72-14.87 dB, wake hand runs): not merged. With the VC bus put into the straps (pending strap_model_vc; design notes, "The VC bus was left out of the strap model"): stage MAG 9.5-9.6 dB, K 1.6-2.0 (make straps); chain at slow_hot 13.54 dB, S11 -13.40 dB; mu 0.928 at tt and 0.671 at fast_cold in the band (/work/scratch/cs_*, 2026-12-23): open |
+| R20 stage 1's wiring R and L not extracted | both cores redrawn (layout/lib/cascode_stage.tcl), per-net tables and strap hand runs in the design notes; pending row stage_cells_resistance (tool:) | straps 0.56-0.64% of the degeneration (DC); chain hand run on the final drawing with the straps' R and estimated L (slow_hot, /work/exp/straps): stage currents -0.41 to -0.43%, but gain at 140 GHz 15.80 -> 11.05 dB with the emitter links as drawn (13.74 dB with the first cut's 5.35 um links), S11 -18.70 -> -12.79 dB; stage MAG 9.9 -> 8.0-8.3 dB (/work/exp/le). Open: the gain row missed by estimate (pending gain_with_straps); the floor plan must close the differential emitter loop within each device pair. Facing rows (docs/attempts/gain_with_straps.md, attempt 3, branches h-fr and h-int): straps 0.25-0.34 dB a stage (make straps), the chain with straps 15.51-15.60 dB after a refit on the strapped cells, but signoff's view misses function at slow_hot (14.72-14.87 dB, wake hand runs): not merged. With the VC bus put into the straps (pending strap_model_vc; design notes, "The VC bus was left out of the strap model"): stage MAG 9.5-9.6 dB, K 1.6-2.0 (make straps); chain at slow_hot 13.54 dB, S11 -13.40 dB; mu 0.928 at tt and 0.671 at fast_cold in the band (/work/scratch/cs_*, 2026-12-23); with mutual inductance (add_straps.py --mutual) fast_cold mu -0.54. Attempt 4, interleaved P and N columns (branch il): stable with straps at every corner (mu 1.047), but 13.67 dB at slow_hot after the refit (node capacitance): not merged; open |
 | R21 DC lines over the kit's limits | every DC path sized by the script from slow_hot + 20% and the tech LEF; it stops when one is short | lna_stage1 and lna_stage SIGNOFF PASS (DRC 0, LVS), helpers' runs |
 | R22 stability on ideal grounds | die_return cell, VSS and VSSO, ports at their own pads' grounds; make return-sweep | mu_min 1.078-1.081 at tt, slow_hot, slow_cold and 1.0719 at fast_cold after the base-tap fix; shared return: 0.7 pH tt, 2 pH or more slow_hot and slow_cold, 0.1 pH fast_cold (make return-sweep on the networks the chain carries, build/returns, 2026-12-23; docs/returns.md) |
 | R23 the search trusts its inputs | not answered in this landing (the modes) | open |

@@ -85,9 +85,52 @@ were made without the VC bus; the facing rows' runs were not repeated with it (t
 machine any more), and in that floor plan each side's Q2 row lies in its own half-plane, so its base return
 crosses from one half to the other as well.
 
+## The straps with partial and mutual inductance (add_straps.py --mutual)
+
+The flat 0.85 pH/um has no mutual inductance, and on the mirrored plan the emitter strap and the VC bus carry the
+two differential currents across x = 0 side by side, 4.4 um apart, in opposite directions. `add_straps.py
+--mutual` takes the x-directed bars of both (the stage scripts' `geom` lines: their ends, height and thickness
+from the kit's stack) and gives them Ruehli's partial self inductance and the mutual inductance of every pair
+(Grover's formula), as ngspice K elements; the other straps keep the flat estimate. On the mirrored plan (`make
+straps`, build/straps, 2026-12-23): each cell alone at slow_hot is no longer unconditionally stable, K 0.93
+(lna_stage1) and 0.76 (lna_stage); the chain with straps (/work/scratch/csm_*): slow_hot 14.51 dB, mu 0.965,
+peak 128 GHz; tt mu 0.37, S11 -8.7 dB; fast_cold mu -0.54 and S11 +8.2 dB, an oscillator. Both estimates, flat
+and mutual, put the mirrored plan's chain under mu = 1 with its wiring in.
+
+## Attempt 4: interleaved (branch il of this machine's checkout, commit 0123c7a; not merged)
+
+Each column pair is one P and one N device side by side (P on the even columns), so that both differential
+currents close within the pair: the emitter current between two pads 7.2 um apart and the cascode bases'
+current between two Q2 bases 7.2 um apart on the VC bus. First a model test, no drawing: the mirrored
+extraction with its straps put in as if interleaved (a scratch copy of add_straps.py taking P and N columns
+alternately): slow_hot 15.50 dB, S11 -15.82 dB, mu 1.06-1.08 at slow_hot, tt and fast_cold, with flat or mutual
+L (/work/scratch/il_*). Then drawn (layout/lib/cascode_stage.tcl on the branch; DRC and LVS pass for both cells,
+`signoff run --only drc,lvs`, 5480 and 6242 um2), in three rounds (`make straps`, slow_hot, MAG at 140 GHz,
+capacitance only / flat straps, and NFmin):
+
+| round | lna_stage1 | lna_stage | what changed |
+|---|---|---|---|
+| 1: each side's B and C tracks the whole row, the N ones a row out on longer Metal1 stubs; X buses kept | 9.42 / 9.00 dB, NFmin 7.68 | 9.39 / 8.88 dB, 7.73 | BN and CN 6-8 fF heavier than BP and CP |
+| 2: N stacks as the P ones, Metal5 stubs to the N tracks | 9.53 / 9.11 dB, 7.67 | 9.50 / 8.99 dB, 7.72 | P and N even; BN-BP 5.5 fF |
+| 3: no X bus (each leg its own X node, schematics to match) | 9.59 / 9.14 dB, 7.23 | 9.58 / 9.04 dB, 7.24 | XP-XN 2.6 fF gone: NFmin -0.4 dB (round 2's extraction with that C taken out of a copy: 7.30) |
+| 3 with the tracks on TopMetal2 (the branch's commit) | 9.61 / 8.78 dB, K 3.84 / 4.37, 7.23 / 7.46 | 9.61 / 8.69 dB, K 3.85 / 4.46, 7.24 / 7.50 | BN-BP 3.7 fF |
+
+The straps now cost 0.45-0.9 dB a stage and K stays near 4 with them (mirrored: K 1.6-2.0, or 0.76-0.93 with
+mutual L). But each B and C node carries about 22 fF in the differential mode (its 18.6-19.8 fF plus the 3.7-4.0
+fF to the other side's, counted twice) against 13.9 fF on the mirrored plan: each side's tracks run the whole row,
+and each N stub passes under the P track. Refitted on the drawn cells (`make tune-drawn TUNE_EVALS=12000
+TUNE_STARTS=12 TUNE_JOBS=6`, capacitance only; /work/scratch/fit_il1.keep): the best cascade reaches 14.01 dB at
+slow_hot with four of the windings' parameters at their bounds (ls 15 pH, k 0.60 and 0.85). The chain with those
+networks (sp, hand runs, /work/scratch/il2_*): signoff's view slow_hot 13.67 dB, S11 -19.62 dB; tt 27.21,
+fast_cold 36.28 dB, mu 1.047 at every corner; with the straps slow_hot 13.37 dB and S11 -14.61 dB, fast_cold
+mu 1.047 (flat or mutual L). So the interleaved plan cures the straps' loss and the instability and gives the
+gain row away to node capacitance: not merged.
+
 ## Still open
 
-The row stays pending. What the three attempts leave: a floor plan whose Q2 base return is as short as the
-emitter's (each P Q2 next to its N partner; a local cap from each column's VC to VSS, 50 to 400 fF, made it worse
-in the model); a bias that cuts the stages' gain at fast_cold (less PTAT slope at the cold corner) would free the
-networks for slow_hot; a stage 1 with the lower-noise cell would ease the NF margin. None of these is drawn or run.
+The row stays pending. What the four attempts leave: the interleaved plan with less capacitance on its B and C
+nodes (tracks that do not pass over the other side's stubs, fewer and larger devices, so shorter tracks), or a
+mirrored plan whose emitter and cascode-base returns are short (each P device next to its N partner is what
+that takes); a bias that cuts the stages' gain at fast_cold (less PTAT slope at the cold corner) would free the
+networks for slow_hot; a stage 1 with the lower-noise cell would ease the NF margin. None of these is drawn or
+run. The L are estimates (no field solver on this machine).
