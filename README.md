@@ -47,7 +47,7 @@ references and 0.12 mW the IP's own (wake bench, hand run at tt, 2026-12-22).
 ## Results
 
 Worst over the four corners and the seeded samples, from the `signoff run signoff/ridgeband_lna.toml` of the CI run
-made on a clean clone of commit b61826d on 2026-12-23, whose verdict was SIGNOFF OPEN (all that failed stands in
+made on a clean clone of commit 62aeeb8 on 2026-12-23, whose verdict was SIGNOFF OPEN (all that failed stands in
 signoff/pending; .ci/run exit 0). In that run both stage cores (lna_stage1 for stage 1, lna_stage for stages 2 and
 3), bias_dac1 and replica1 are drawn and simulated as signoff extracts them (capacitance only); every other block is
 its schematic (the DACs and replicas of stages 2 and 3, the comparators, vcas_bias) or a lumped model (windings,
@@ -120,14 +120,12 @@ fast_cold against 1.0273 without it; it stays in, listed in signoff/pending. One
 out) fails lvs in signoff/lna_stage1.toml. The crossings outside CI (docs/crossings.md, `make crossings` rerun on
 this design) hold every row that their benches measure.
 
-Runtime of that CI run: the whole .ci/run took 37 minutes on 8 cores; the chain's spec checks 1047 s, its faults
-check 143 s. CPU time from that run's folders (`python3 -m ridgeband.runtime build/signoff/ridgeband_lna`), 151
-minutes in all: cal 56 (32 runs, 105 s each), wake 24 (4, 354 s each), replica 23 (80), comp 13 (120), dac 8 (80),
-the four faults 17, cmstab 3.7, model 2.5, sp 1.4, flow 1.1, noise 1.0, logic 0.2; the four block configurations a
-few seconds each. The spans are wall time a run: a helper's layout and simulation runs (two at a time) shared the
-8 cores during that CI run, so they may exceed the CPU time. A second whole CI run, on a clean clone of 80595b9
-(the stage scripts' strap lines only changed), gave the same table, SIGNOFF OPEN, .ci/run exit 0, in 27 minutes;
-its folders add up to 174 minutes with another helper's runs beside it. Outside CI: `make tune` about 11 minutes on one core, `make crossings` 36 runs, about 30 minutes on
+Runtime of that CI run: the whole .ci/run took 19.5 minutes on 8 cores (23:03 to 23:22 UTC); the chain's spec
+checks 992 s, its faults check 139 s. CPU time from that run's folders (`python3 -m ridgeband.runtime
+build/signoff/ridgeband_lna`), 143 minutes in all: cal 54 (32 runs, 101 s each), wake 22 (4, 329 s each), replica
+21 (80), comp 13 (120), dac 8 (80), the four faults 17, cmstab 3.5, model 2.1, sp 1.4, flow 1.0, noise 0.9, logic
+0.2; the four block configurations a few seconds each. Nothing else ran on the machine during it but a
+duplicates check and edits of documents. Outside CI: `make tune` about 11 minutes on one core, `make crossings` 36 runs, about 30 minutes on
 two cores, `make p1db` 35 to 40 minutes a corner with one ngspice run (the four corners at once).
 
 ## Set-up

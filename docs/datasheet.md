@@ -180,12 +180,11 @@ The drawn blocks (Magic Tcl scripts in layout/; DRC 0 and LVS match in their own
 
 ## Where the figures come from
 
-The CI run on a clean clone of commit b61826d (2026-12-23, 16:16 to 16:53 UTC on 8 cores; `.ci/run` exit 0):
-`make test` passed (108 tests), the four block configurations SIGNOFF PASS, and signoff/ridgeband_lna.toml SIGNOFF
-OPEN (spec checks 1047 s, 24 of 25 items passed: ratio_error open; faults 143 s, 3 of 4 caught: the base feed's
+The CI run on a clean clone of commit 62aeeb8 (2026-12-23, 23:03 to 23:22 UTC on 8 cores; `.ci/run` exit 0):
+`make test` passed (115 tests), the four block configurations SIGNOFF PASS, and signoff/ridgeband_lna.toml SIGNOFF
+OPEN (spec checks 992 s, 24 of 25 items passed: ratio_error open; faults 139 s, 3 of 4 caught: the base feed's
 damping fault by cm_stability, the cascode-base fault by model_agreement, the logic fault by logic_bench; the
 stages' CB-base damping fault no longer caught, listed in signoff/pending). The table and the plots above were made
 from that clone's build/signoff/ridgeband_lna/spec by ridgeband/datasheet.py, the band table from the same sp
 files by ridgeband.rf.band_about_peak; the layout pictures are the committed ones (layout/*.png). The commits after
-it change only documents, the datasheet's label for the extracted cells, and the record of the hand runs with the
-straps.
+it change only documents.

@@ -3,6 +3,11 @@
 Each design failure met, with its cause and fix. Figures name the run that made them (hand runs of
 `signoff sim signoff/ridgeband_lna.toml BENCH --corner C`, 2026-12-22, unless stated).
 
+Commits named below that are not in the history (b61826d, 1372e57, 6c6fb04, 80595b9, and the helpers'
+dff66d3, 2bbb3b7, 41881a3) were made on the machine of an earlier session, shut down before its work landed; that
+work is carried into the history as one commit (3b206e2, "Issue 12 work recovered"). Their runs' figures stand as recorded
+then; the folders under /work named with them were on that machine.
+
 ## Signal path
 
 - **First tuning peaked at 84 GHz.** The first-cut winding inductances (110 pH differential everywhere, 60 pH on

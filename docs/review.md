@@ -72,7 +72,7 @@ build/; "CI 3a7ffeb" is the CI run on a clean clone of 3a7ffeb (2026-12-23, SIGN
 ## Review of the whole specification built (R20 to R25, R30)
 
 Hand runs of 2026-12-23 (`signoff sim signoff/ridgeband_lna.toml BENCH --corner C --samples 0`, folders build/v),
-and the CI run of a clean clone of b61826d (2026-12-23, SIGNOFF OPEN: gain 15.80 dB at slow_hot, bandwidth about the
+and the CI run of a clean clone of 62aeeb8 (2026-12-23, SIGNOFF OPEN: gain 15.80 dB at slow_hot, bandwidth about the
 peak 23.2 GHz at the least, mu_min 1.072, mu_cm 1.027, NF 10.18 dB; docs/datasheet.md).
 
 | finding | answered by | result |
