@@ -126,6 +126,12 @@ fast_cold 36.28 dB, mu 1.047 at every corner; with the straps slow_hot 13.37 dB 
 mu 1.047 (flat or mutual L). So the interleaved plan cures the straps' loss and the instability and gives the
 gain row away to node capacitance: not merged.
 
+A sensitivity, not a design: the same fit with the windings' stated coupling allowed from 0.40 to 0.90 instead of
+0.60 to 0.85 (a scratch copy of tune/fit.py on the branch; /work/scratch/fit_il_k40.keep) reaches 15.35 dB at
+slow_hot in its cascade, with k again at both new bounds (balun_in 0.90, xfmr12 0.40); the cascade has run
+0.3-0.5 dB above the chain. The 0.60-0.85 range is the one stated for stacked top-metal windings, and no winding
+of k 0.4 or 0.9 at Q 20 has been drawn or analysed, so the range stays.
+
 ## Still open
 
 The row stays pending. What the four attempts leave: the interleaved plan with less capacitance on its B and C
