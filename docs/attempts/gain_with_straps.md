@@ -114,6 +114,7 @@ capacitance only / flat straps, and NFmin):
 | 2: N stacks as the P ones, Metal5 stubs to the N tracks | 9.53 / 9.11 dB, 7.67 | 9.50 / 8.99 dB, 7.72 | P and N even; BN-BP 5.5 fF |
 | 3: no X bus (each leg its own X node, schematics to match) | 9.59 / 9.14 dB, 7.23 | 9.58 / 9.04 dB, 7.24 | XP-XN 2.6 fF gone: NFmin -0.4 dB (round 2's extraction with that C taken out of a copy: 7.30) |
 | 3 with the tracks on TopMetal2 (the branch's commit) | 9.61 / 8.78 dB, K 3.84 / 4.37, 7.23 / 7.46 | 9.61 / 8.69 dB, K 3.85 / 4.46, 7.24 / 7.50 | BN-BP 3.7 fF |
+| 3 with the tracks on TopMetal1 at its least width (1.64 um) and the N tracks 2.3 um further out | 9.58 / 9.11 dB, 7.23 | 9.57 / 9.01 dB, 7.24 | worse: about 24 fF a node in the differential mode (BN-BP 4.4 fF, BN-VSS 12.3 fF with the longer stubs), so the cross term is the N stubs under the P track, not the tracks side by side |
 
 The straps now cost 0.45-0.9 dB a stage and K stays near 4 with them (mirrored: K 1.6-2.0, or 0.76-0.93 with
 mutual L). But each B and C node carries about 22 fF in the differential mode (its 18.6-19.8 fF plus the 3.7-4.0
