@@ -67,6 +67,15 @@ def value_at(freq, values, f):
     return float(np.interp(f, fr, v))
 
 
+def _window(fr, f1, f2):
+    """The samples of fr over [f1, f2] (a mask); f1 < f2, both inside the sweep."""
+    if not f1 < f2:
+        raise ValueError("need f1 < f2")
+    _in_range(fr, f1)
+    _in_range(fr, f2)
+    return (fr >= f1) & (fr <= f2)
+
+
 def _gain(fr, gain):
     g = np.asarray(gain, dtype=float)
     if g.shape != fr.shape or not np.all(np.isfinite(g)):
@@ -121,11 +130,7 @@ def peak(freq, gain, f1=PASSBAND[0], f2=PASSBAND[1]):
     """(f_pk, G_pk): the largest sampled gain (dB) over f1 <= f <= f2, which must lie inside the sweep."""
     fr = _freq(freq)
     g = _gain(fr, gain)
-    if not f1 < f2:
-        raise ValueError("need f1 < f2")
-    _in_range(fr, f1)
-    _in_range(fr, f2)
-    inside = np.flatnonzero((fr >= f1) & (fr <= f2))
+    inside = np.flatnonzero(_window(fr, f1, f2))
     if inside.size == 0:
         raise ValueError(f"no sample from {f1:g} to {f2:g} Hz")
     i = inside[int(np.argmax(g[inside]))]
@@ -154,23 +159,15 @@ def gain_min_db(freq, gain, f1, f2):
     """Least gain (dB) over [f1, f2], the band's ends included by interpolation."""
     fr = _freq(freq)
     g = _gain(fr, gain)
-    if not f1 < f2:
-        raise ValueError("need f1 < f2")
-    _in_range(fr, f1)
-    _in_range(fr, f2)
-    inside = (fr >= f1) & (fr <= f2)
+    inside = _window(fr, f1, f2)
     return float(min(g[inside].min(initial=np.inf), *np.interp([f1, f2], fr, g)))
 
 
 def s11_max_db(freq, s11, f1, f2):
     """Largest 20 log10 |S11| over [f1, f2], the band's ends included by interpolation of |S11|."""
     fr = _freq(freq)
-    if not f1 < f2:
-        raise ValueError("need f1 < f2")
-    _in_range(fr, f1)
-    _in_range(fr, f2)
+    inside = _window(fr, f1, f2)
     mag = np.abs(np.asarray(s11))
-    inside = (fr >= f1) & (fr <= f2)
     ends = np.interp([f1, f2], fr, mag)
     with np.errstate(divide="ignore"):   # |S11| = 0 exactly gives -inf dB
         return float(20.0 * np.log10(max(mag[inside].max(initial=0.0), ends.max())))
