@@ -186,7 +186,7 @@ def patch_cell(lines, st, rfac, geo=None):
     if sorted(caps) != [0, 1] or n["p2"] != npair or n["n2"] != npair:
         sys.exit(f"found caps on sides {caps}, {n['p2']} + {n['n2']} Q2 for {npair} pairs")
     if geo is not None:
-        missing = sorted(set(geo) - set(k for k in st))
+        missing = sorted(set(geo) - set(st))
         if missing or not bars:
             sys.exit(f"geom lines with no strap line, or none used: {missing}")
         klines, lm = coupled(bars)
