@@ -22,7 +22,7 @@ files by `python3 -m ridgeband.datasheet` (ridgeband/datasheet.py), and the tabl
 | VDDL | supply | 1.14-1.26 V | bias: DACs, replicas, references' R_ref, comparators |
 | VSS | ground | | the RFIN pad's ground: the input's reference and the supplies' return; the input balun returns here |
 | VSSO | ground | | the RFOUT pad's ground: the output's reference; the output balun returns here. VSS and VSSO meet on the die only through its ground plane (spice/die_return.spice); keep the two baluns' returns apart (Integration) |
-| EN | in | VDDL | enable: the bias (DACs, VCAS) on; low draws nothing from VCC |
+| EN | in | VDDL | enable: the bias (DACs, VCAS) on. Raise it only once VCC and VDDL are within their ranges, because an EN raised during a supply ramp can end the search on wrong codes, outside the calibrated-current row. Low draws nothing from VCC. |
 | IBIAS | in | VDDL | DAC reference current, 150 uA at 27 C (50 uA a DAC), PTAT |
 | IREF1, IREF2, IREF3 | in | VDDL | the stages' current references, sunk from the pins: 1, 1.25, 1.25 mA at 27 C, PTAT |
 | D1[4:0], D2[4:0], D3[4:0] | in | VDDL | the stages' DAC codes, from the logic |

@@ -84,3 +84,4 @@ peak 23.2 GHz at the least, mu_min 1.072, mu_cm 1.027, NF 10.18 dB; docs/datashe
 | R24 bandwidth about the 140 GHz level | band_about_peak with three known-answer tests (tests/test_rf.py); the fit for the band | bandwidth about the peak 23.2-27.2 GHz, 140 GHz inside at every corner; peak 139 (tt), 137 GHz (slow_hot) |
 | R25 smaller points | logs under build/log, one CI line a step; ratio_error arithmetic for N = 1 and lower density | done (docs/attempts/ratio_error.md) |
 | R30 15 dB at 150 GHz beyond the kit | least gain 130-150 GHz printed (gain_min_130_150_db) and raised by the fit | 12.6 dB at slow_hot (goal 15, pending band_least_gain_130_150) |
+| EN raised during a supply ramp | a reported tt case, not rerun here: the search ended on wrong codes, currents 8.1% over target | supplies outside their ranges, no requirement missed; the datasheet's EN row orders EN after the supplies |
